@@ -71,7 +71,10 @@ def read_raw(path):
                 raise MeasureError(f"{path}: variables before their count")
             for _ in range(count):
                 end = data.find(b"\n", position)
-                names.append(data[position:end].decode().split()[1].lower())
+                words = data[position:end].decode(errors="replace").split()
+                if end < 0 or len(words) < 2:
+                    raise MeasureError(f"{path}: a variable line is garbled")
+                names.append(words[1].lower())
                 position = end + 1
         elif line in ("Binary:", "Values:"):
             break
@@ -166,6 +169,33 @@ def crossings(time, value, threshold):
     return found
 
 
+def grid_boundary(edges, low, high, period):
+    """A window boundary mid-way through the flag's low interval, phased from the median of the rising edges.
+
+    Rising edges between low and high give the phase, and the median time from each rise to the next fall gives the
+    high interval. With no rising edge there the boundary is low itself, so a stuck flag still counts its errors.
+    """
+    rises = [when for when, sign in edges if sign > 0 and low <= when < high]
+    if not rises:
+        return low
+    first = rises[0]
+    offsets = [((when - first + period / 2) % period) - period / 2 for when in rises]
+    rise = first + float(np.median(offsets))
+    highs = []
+    for when in rises:
+        fall = next((other for other, sign in edges if sign < 0 and other > when), None)
+        if fall is not None and fall - when < period:
+            highs.append(fall - when)
+    high_time = float(np.median(highs)) if highs else period / 2
+    return rise + (period + high_time) / 2
+
+
+def grid_start(edges, start, period, cycles):
+    """Start of the first of the fixed windows, the grid's boundary that lies within half a period of start."""
+    boundary = grid_boundary(edges, start, start + cycles * period, period)
+    return boundary + period * math.ceil((start - period / 2 - boundary) / period)
+
+
 def window_counts(edges, start, period, cycles):
     """Rising and falling edges in each period window from start."""
     counts = []
@@ -177,22 +207,60 @@ def window_counts(edges, start, period, cycles):
 
 
 def edge_errors(edges, start, period, cycles):
-    """Missing plus extra edges: each period window must hold exactly one rising and one falling edge."""
-    return sum(abs(rises - 1) + abs(falls - 1) for rises, falls in window_counts(edges, start, period, cycles))
+    """Missing plus extra edges over exactly cycles windows of one fixed grid near start.
+
+    Each window must hold exactly one rising and one falling edge.
+    """
+    first = grid_start(edges, start, period, cycles)
+    return sum(abs(rises - 1) + abs(falls - 1) for rises, falls in window_counts(edges, first, period, cycles))
 
 
 def first_correct_edge(edges, start, period, cycles):
     """Time of the first edge from which the flag follows the modulation to the end of the run.
 
-    The window holding that edge may hold only one of the pair, since the flag can start in either state, and every later
+    The grid is phased from the rising edges of the run's second half, where the flag has settled. The window holding
+    the first correct edge may hold only one of the pair, since the flag can start in either state, and every later
     window must hold exactly one rising and one falling edge.
     """
-    counts = window_counts(edges, start, period, cycles)
-    for first in range(cycles - 2):
-        if counts[first] in ((1, 0), (0, 1), (1, 1)) and all(count == (1, 1) for count in counts[first + 1:]):
-            low = start + first * period
+    settled = start + (cycles // 2) * period
+    boundary = grid_boundary(edges, settled, start + cycles * period, period)
+    first = boundary + period * math.ceil((start - boundary) / period)
+    windows = int((start + cycles * period - first) / period)
+    counts = window_counts(edges, first, period, windows)
+    for index in range(windows - 2):
+        if counts[index] in ((1, 0), (0, 1), (1, 1)) and all(count == (1, 1) for count in counts[index + 1:]):
+            low = first + index * period
             return min(when for when, _ in edges if when >= low)
     raise MeasureError(f"the flag never settles into one rise and one fall a period within {cycles} periods")
+
+
+def follows(edges, low, high):
+    """True if the flag rose and later fell between low and high."""
+    inside = [sign for when, sign in edges if low <= when <= high]
+    return 1 in inside and -1 in inside[inside.index(1):]
+
+
+def level_at(edges, when, initial=0):
+    """The flag's level (1 high, 0 low) just after a time, from its edges and its level at the start."""
+    before = [sign for edge, sign in edges if edge <= when]
+    return (1 if before[-1] > 0 else 0) if before else initial
+
+
+def message_end(edges, end, run_end, settle=5e-6, watch=20e-6):
+    """Time from a message's end until the flag is low for good, and the edges after the settling allowance.
+
+    A flag still high at the end of the watch gives the whole span, settle plus watch.
+    """
+    stop = end + settle + watch
+    if run_end < stop:
+        raise MeasureError(f"the run ends at {run_end:g} s, before the watch ends at {stop:g} s")
+    after = [(when, sign) for when, sign in edges if end < when <= stop]
+    if level_at(edges, stop):
+        low = settle + watch
+    else:
+        low = after[-1][0] - end if after else 0.0
+    late = sum(1 for when, _ in after if when >= end + settle)
+    return low, late
 
 
 def carrier_amplitude(time, value, carrier_period, start, stop):
@@ -234,8 +302,13 @@ def lobes(time, value, reference, start, stop):
     return float(difference.max()), float(-difference.min())
 
 
-def settle_time(time, value, event, final_start, final_stop, tolerance, relative=False):
-    """Time from the event until the waveform last leaves the band about its final mean."""
+def settle_time(time, value, event, final_start, final_stop, tolerance, live, relative=False):
+    """Time from the event until the waveform last leaves the band about its final mean.
+
+    A final mean smaller in magnitude than live is a dead circuit, and a trace that never leaves the band before the
+    final window shows no start-up. Neither has settled, so both give the whole span from the event to the end of
+    the final window, which no limit inside the run accepts.
+    """
     window = (time >= final_start) & (time <= final_stop)
     if window.sum() < 2:
         raise MeasureError("the final window holds fewer than two points")
@@ -246,7 +319,14 @@ def settle_time(time, value, event, final_start, final_stop, tolerance, relative
     after = (time >= event) & (time < final_start)
     if after.sum() < 2:
         raise MeasureError("no points between the event and the final window")
-    outside = np.nonzero(after & (np.abs(value - final) > band_half))[0]
+    away = np.abs(value - final) > band_half
+    if not abs(final) >= live:
+        print(f"measure: the final value {final:.4g} is below {live:.4g}, so the circuit is dead", file=sys.stderr)
+        return float(final_stop - event)
+    if not np.any(away & (time < final_start)):
+        print("measure: the trace never leaves its final band, so it shows no start-up", file=sys.stderr)
+        return float(final_stop - event)
+    outside = np.nonzero(after & away)[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
@@ -303,8 +383,12 @@ def main(arguments=None):
     quiet.add_argument("raw")
     quiet.add_argument("--vdd", type=float, required=True)
     quiet.add_argument("--start", type=float, required=True)
-    quiet.add_argument("--armed", action="store_true",
-                       help="require one rise and one fall of the flag before start, which shows it armed and left low")
+    quiet.add_argument("--message", type=float, nargs=2, required=True, metavar=("START", "END"),
+                       help="the message that arms the flag, which must rise and fall during it")
+    ending = commands.add_parser("message_end", help="the flag after the end of a message")
+    ending.add_argument("--vdd", type=float, required=True)
+    ending.add_argument("--case", nargs=3, action="append", required=True, metavar=("RAW", "START", "END"),
+                        help="a run and its message's start and end, s; with several cases the worst is printed")
     settle = commands.add_parser("settle", help="settling time of a vector after an event")
     settle.add_argument("raw")
     settle.add_argument("--vector", required=True)
@@ -312,6 +396,7 @@ def main(arguments=None):
                         help="event time and final window; with several cases the slowest is printed")
     settle.add_argument("--tolerance", type=float, required=True)
     settle.add_argument("--relative", action="store_true", help="tolerance as a share of the final value")
+    settle.add_argument("--live", type=float, required=True, help="least magnitude of a final value that is not dead")
     settle.add_argument("--name", required=True)
     listing = commands.add_parser("edges", help="list the flag's edges")
     listing.add_argument("raw")
@@ -351,9 +436,24 @@ def run(arguments):
         vectors = read_raw(arguments.raw)
         time = vector(vectors, "time")
         value = vector(vectors, arguments.vector)
-        seconds = max(settle_time(time, value, event, start, stop, arguments.tolerance, arguments.relative)
+        seconds = max(settle_time(time, value, event, start, stop, arguments.tolerance, arguments.live, arguments.relative)
                       for event, start, stop in arguments.case)
         _print(arguments.name, seconds * 1e6)
+    elif arguments.command == "message_end":
+        worst_low, late_total = 0.0, 0
+        for number, (raw, start, end) in enumerate(arguments.case, 1):
+            start, end = float(start), float(end)
+            vectors = read_raw(raw)
+            time = vector(vectors, "time")
+            edges = crossings(time, vector(vectors, "flag"), arguments.vdd / 2)
+            if not follows(edges, start, end):
+                raise MeasureError(f"{raw}: the flag did not rise and fall during the message")
+            low, late = message_end(edges, end, float(time[-1]))
+            _print(f"flag_low_us_{number}", low * 1e6)
+            _print(f"late_edges_{number}", late)
+            worst_low, late_total = max(worst_low, low), late_total + late
+        _print("flag_low_us", worst_low * 1e6)
+        _print("late_edges", late_total)
     else:
         vectors = read_raw(arguments.raw)
         time, flag = vector(vectors, "time"), vector(vectors, "flag")
@@ -363,11 +463,12 @@ def run(arguments):
                 print(f"{'rising ' if sign > 0 else 'falling'} {when * 1e6:9.4f} us")
             print(f"edges = {len(edges)}")
         elif arguments.command == "wake":
-            stop = arguments.start + arguments.cycles * arguments.period
+            first = grid_start(edges, arguments.start, arguments.period, arguments.cycles)
+            stop = first + arguments.cycles * arguments.period
             if time[-1] < stop:
                 raise MeasureError(f"the run ends at {time[-1]:g} s, before the last window ends at {stop:g} s")
             _print("edge_errors", edge_errors(edges, arguments.start, arguments.period, arguments.cycles))
-            upper, lower = lobes(time, vector(vectors, "out2"), vector(vectors, "vcm_q"), arguments.start, stop)
+            upper, lower = lobes(time, vector(vectors, "out2"), vector(vectors, "vcm_q"), first, stop)
             _print("out2_mv", 1e3 * min(upper, lower))
             if arguments.carrier:
                 _print("lna_out_mv", 1e3 * carrier_amplitude(time, vector(vectors, "lna_out"), 1 / arguments.carrier,
@@ -377,12 +478,14 @@ def run(arguments):
             when = first_correct_edge(edges, arguments.start, arguments.period, cycles)
             _print(arguments.name, (when - arguments.event) * 1e6)
         elif arguments.command == "quiet":
-            if arguments.armed:
-                before = [sign for when, sign in edges if when < arguments.start]
-                if before != [1, -1]:
-                    raise MeasureError(f"the flag made {before} before the quiet window, not one rise and one fall, "
-                                       "so the bench did not arm it and leave it low")
+            message_start, message_stop = arguments.message
+            if not follows(edges, message_start, message_stop):
+                raise MeasureError("the flag did not rise and fall during the message, so the bench did not arm it")
+            if message_stop >= arguments.start:
+                raise MeasureError("the quiet window must follow the message")
+            # A flag still high when the ripple starts is a false wake, and counts as one edge.
             counted = [when for when, _ in edges if when >= arguments.start]
+            counted += [arguments.start] * level_at(edges, arguments.start)
             upper, lower = lobes(time, vector(vectors, "out2"), vector(vectors, "vcm_q"), arguments.start, time[-1])
             _print("false_edges", len(counted))
             _print("out2_peak_mv", 1e3 * max(upper, lower))

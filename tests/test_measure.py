@@ -275,7 +275,7 @@ def test_settle_of_an_exponential():
     event, tau = 5e-6, 0.5e-6
     value = np.where(time < event, 0.0, 1.0 - np.exp(-(time - event) / tau))
     # within 2 % after ln(50) time constants
-    seconds = measure.settle_time(time, value, event, 15e-6, 20e-6, 0.02, relative=True)
+    seconds = measure.settle_time(time, value, event, 15e-6, 20e-6, 0.02, 0.5, relative=True)
     assert seconds == pytest.approx(tau * math.log(50), rel=0.01)
 
 
@@ -283,14 +283,14 @@ def test_settle_absolute_band_and_ringing():
     time = np.arange(0, 20e-6, 1e-9)
     event = 2e-6
     value = 0.9 + np.where(time < event, -0.3, 0.05 * np.exp(-(time - event) / 1e-6) * np.cos(2 * np.pi * 2e6 * (time - event)))
-    seconds = measure.settle_time(time, value, event, 15e-6, 20e-6, 0.010)
+    seconds = measure.settle_time(time, value, event, 15e-6, 20e-6, 0.010, 0.3)
     assert 1.4e-6 < seconds < 1.7e-6
 
 
 def test_settle_needs_a_later_window():
     time = np.arange(0, 20e-6, 1e-9)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, time, 10e-6, 5e-6, 8e-6, 0.01)
+        measure.settle_time(time, time, 10e-6, 5e-6, 8e-6, 0.01, 0.0)
 
 
 @pytest.mark.parametrize("slow_first", [True, False])
@@ -301,7 +301,7 @@ def test_settle_command_prints_the_slowest_case(tmp_path, capsys, slow_first):
     value = np.where(time < 12e-6, value, np.where(time < 16e-6, 0.0, 1.0 - np.exp(-(time - 16e-6) / taus[1])))
     path = tmp_path / "startup.raw"
     path.write_bytes(raw_text(["time", "ibias"], np.column_stack([time, value]).tolist(), True))
-    argv = ["settle", str(path), "--vector", "ibias", "--tolerance", "0.02", "--relative", "--name", "bias_settle_us",
+    argv = ["settle", str(path), "--vector", "ibias", "--tolerance", "0.02", "--relative", "--live", "0.5", "--name", "bias_settle_us",
             "--case", "2e-6", "8e-6", "11e-6", "--case", "16e-6", "25e-6", "29e-6"]
     assert measure.main(argv) == 0
     value_us = float(capsys.readouterr().out.split("bias_settle_us = ")[1].split()[0])
@@ -343,24 +343,252 @@ def test_vector_names_as_ngspice_writes_them():
         measure.vector(vectors, "flag")
 
 
-def quiet_raw(path, flag_edges, end=20e-6):
-    time = np.arange(0, end, 5e-9)
+
+# Edge-count grid
+
+def drifting_flag(time, first_rise, cycles, duties, period=PERIOD):
     flag = np.zeros_like(time)
-    for low, high in flag_edges:
-        flag[(time >= low) & (time < high)] = 1.8
-    rows = np.column_stack([time, flag, np.full_like(time, 0.552), np.full_like(time, 0.55)])
+    for cycle in range(cycles):
+        rise = first_rise + cycle * period
+        flag[(time >= rise) & (time < rise + duties[cycle] * period)] = 1.8
+    return flag
+
+
+def wake_edges(flag, time):
+    return measure.crossings(time, flag, 0.9)
+
+
+def test_grid_passes_a_drifting_duty_that_cuts_fixed_windows():
+    # Falls wander about the envelope minimum, where windows from --start would put their boundaries.
+    time = np.arange(0, 20e-6, 1e-9)
+    duties = np.linspace(0.47, 0.53, 13)
+    flag = drifting_flag(time, 0.25 * PERIOD, 13, duties)
+    start = 0.75 * PERIOD + PERIOD
+    edges = wake_edges(flag, time)
+    assert sum(abs(r - 1) + abs(f - 1) for r, f in measure.window_counts(edges, start, PERIOD, 8)) > 0
+    assert measure.edge_errors(edges, start, PERIOD, 8) == 0
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_grid_passes_an_uneven_duty(duty):
+    time = np.arange(0, 20e-6, 1e-9)
+    flag = drifting_flag(time, 0.6 * PERIOD, 13, [duty] * 13)
+    assert measure.edge_errors(wake_edges(flag, time), PERIOD, PERIOD, 8) == 0
+
+
+def test_grid_phase_wraps_about_the_start():
+    time = np.arange(0, 20e-6, 0.5e-9)
+    rises = [(1 + cycle) * PERIOD + (3e-9 if cycle % 2 else -3e-9) for cycle in range(12)]
+    flag = np.zeros_like(time)
+    for rise in rises:
+        flag[(time >= rise) & (time < rise + 0.5 * PERIOD)] = 1.8
+    assert measure.edge_errors(wake_edges(flag, time), PERIOD, PERIOD, 8) == 0
+
+
+def test_grid_counts_a_missing_pulse():
+    time = np.arange(0, 20e-6, 1e-9)
+    duties = [0.5] * 13
+    duties[5] = 0.0
+    flag = drifting_flag(time, 0.25 * PERIOD, 13, duties)
+    assert measure.edge_errors(wake_edges(flag, time), PERIOD, PERIOD, 8) == 2
+
+
+def test_grid_counts_a_runt_in_the_low_interval():
+    time = np.arange(0, 20e-6, 1e-9)
+    flag = drifting_flag(time, 0.25 * PERIOD, 13, [0.5] * 13)
+    flag[(time >= 4.9 * PERIOD) & (time < 4.92 * PERIOD)] = 1.8
+    assert measure.edge_errors(wake_edges(flag, time), PERIOD, PERIOD, 8) >= 1
+
+
+def test_grid_counts_a_runt_as_the_first_edge():
+    time = np.arange(0, 20e-6, 1e-9)
+    flag = drifting_flag(time, 1.25 * PERIOD, 12, [0.5] * 12)
+    flag[(time >= 1.1 * PERIOD) & (time < 1.12 * PERIOD)] = 1.8
+    assert measure.edge_errors(wake_edges(flag, time), PERIOD, PERIOD, 8) >= 1
+
+
+@pytest.mark.parametrize("level", [0.0, 1.8])
+def test_grid_counts_a_stuck_flag(level):
+    time = np.arange(0, 20e-6, 1e-9)
+    assert measure.edge_errors(wake_edges(np.full_like(time, level), time), PERIOD, PERIOD, 8) >= 8
+
+
+def test_wake_fails_on_a_garbled_raw(tmp_path):
+    path = tmp_path / "wake.raw"
+    path.write_bytes(b"Title: test\nNo. Variables: 4\nNo. Points: 1000\nVariables:\n\t0\ttime\ttime\nBinary:\n\x00\x01")
+    assert measure.main(["wake", str(path), "--vdd", "1.8", "--start", str(PERIOD)]) == 1
+
+
+def test_wake_fails_when_the_run_ends_inside_the_grid(tmp_path):
+    time = np.arange(0, 10e-6, 2e-9)
+    flag = drifting_flag(time, 0.25 * PERIOD, 7, [0.5] * 7)
+    rows = np.column_stack([time, flag, np.full_like(time, 0.6), np.full_like(time, 0.55)])
+    path = tmp_path / "wake.raw"
+    path.write_bytes(raw_text(["time", "flag", "out2", "vcm_q"], rows.tolist(), True))
+    assert measure.main(["wake", str(path), "--vdd", "1.8", "--start", str(PERIOD)]) == 1
+
+
+@pytest.mark.parametrize("upper, lower", [(0.3, 0.1), (0.1, 0.3)])
+def test_wake_prints_the_smaller_lobe(tmp_path, capsys, upper, lower):
+    time = np.arange(0, 16e-6, 2e-9)
+    flag = square(time, 0.1 * PERIOD, 1.0)
+    sine = np.sin(2 * np.pi * time / PERIOD)
+    out2 = 0.55 + np.where(sine >= 0, upper, lower) * sine
+    rows = np.column_stack([time, flag, out2, np.full_like(time, 0.55)])
+    path = tmp_path / "wake.raw"
+    path.write_bytes(raw_text(["time", "flag", "out2", "vcm_q"], rows.tolist(), True))
+    assert measure.main(["wake", str(path), "--vdd", "1.8", "--start", str(0.5 * PERIOD)]) == 0
+    assert float(capsys.readouterr().out.split("out2_mv = ")[1].split()[0]) == pytest.approx(100, rel=0.01)
+
+
+# First correct edge
+
+def first_raw(path, flag, time):
+    rows = np.column_stack([time, flag, np.full_like(time, 0.6), np.full_like(time, 0.55)])
     path.write_bytes(raw_text(["time", "flag", "out2", "vcm_q"], rows.tolist(), True))
 
 
-def test_quiet_counts_false_edges_after_arming(tmp_path, capsys):
-    quiet_raw(tmp_path / "supply.raw", [(2e-6, 4e-6), (12e-6, 12.5e-6)])
-    assert measure.main(["quiet", str(tmp_path / "supply.raw"), "--vdd", "1.8", "--start", "10e-6", "--armed"]) == 0
+def test_first_command_times_from_the_event(tmp_path, capsys):
+    time = np.arange(0, 30e-6, 2e-9)
+    flag = square(time, 6.3 * PERIOD, 1.0)
+    first_raw(tmp_path / "wakeup.raw", flag, time)
+    argv = ["first", str(tmp_path / "wakeup.raw"), "--vdd", "1.8", "--event", "1e-6", "--start", "3e-6", "--name", "t_us"]
+    assert measure.main(argv) == 0
+    value = float(capsys.readouterr().out.split("t_us = ")[1].split()[0])
+    assert value == pytest.approx((6.3 * PERIOD - 1e-6) * 1e6, abs=0.005)
+
+
+def test_first_correct_edge_follows_a_late_miss():
+    # A pulse missing in the seventh period moves the first correct edge past it.
+    time = np.arange(0, 30e-6, 1e-9)
+    flag = square(time, 2.1 * PERIOD, 1.0)
+    flag[(time > 8.05 * PERIOD) & (time < 9.05 * PERIOD)] = 0.0
+    edges = measure.crossings(time, flag, 0.9)
+    cycles = int((time[-1] - 0.5 * PERIOD) / PERIOD)
+    assert measure.first_correct_edge(edges, 0.5 * PERIOD, PERIOD, cycles) == pytest.approx(9.1 * PERIOD, abs=2e-9)
+
+
+# Settling
+
+def test_settle_refuses_a_dead_trace():
+    time = np.arange(0, 20e-6, 1e-9)
+    value = np.where(time < 1e-6, 0.0, 2e-12)
+    seconds = measure.settle_time(time, value, 1e-6, 6e-6, 7.9e-6, 0.02, 2.5e-6, relative=True)
+    assert seconds == pytest.approx(6.9e-6, rel=1e-6)
+
+
+def test_settle_refuses_a_flat_trace():
+    time = np.arange(0, 20e-6, 1e-9)
+    seconds = measure.settle_time(time, np.full_like(time, 5e-6), 1e-6, 6e-6, 7.9e-6, 0.02, 2.5e-6, relative=True)
+    assert seconds == pytest.approx(6.9e-6, rel=1e-6)
+
+
+def test_settle_command_fails_a_dead_bias(tmp_path, capsys):
+    time = np.arange(0, 20e-6, 5e-9)
+    value = np.where(time < 1e-6, 0.0, 2.3e-14 * (1 - np.exp(-time / 1e-6)))
+    path = tmp_path / "startup.raw"
+    path.write_bytes(raw_text(["time", "ibias"], np.column_stack([time, value]).tolist(), True))
+    argv = ["settle", str(path), "--vector", "ibias", "--tolerance", "0.02", "--relative", "--live", "2.5e-6",
+            "--name", "bias_settle_us", "--case", "1e-6", "6e-6", "7.9e-6"]
+    assert measure.main(argv) == 0
+    assert float(capsys.readouterr().out.split("bias_settle_us = ")[1].split()[0]) == pytest.approx(6.9, rel=1e-4)
+
+
+# Supply ripple after a message
+
+def quiet_raw(path, flag_edges, out2=None, end=40e-6, initial=0.0):
+    time = np.arange(0, end, 5e-9)
+    flag = np.full_like(time, initial)
+    for low, high, level in flag_edges:
+        flag[(time >= low) & (time < high)] = level
+    if out2 is None:
+        out2 = np.full_like(time, 0.552)
+    rows = np.column_stack([time, flag, out2(time) if callable(out2) else out2, np.full_like(time, 0.55)])
+    path.write_bytes(raw_text(["time", "flag", "out2", "vcm_q"], rows.tolist(), True))
+
+
+MESSAGE = [(3e-6, 3.7e-6, 1.8), (4.4e-6, 5.1e-6, 1.8), (5.8e-6, 6.5e-6, 1.8), (14.5e-6, 15.2e-6, 1.8)]
+
+
+def quiet(path, *extra):
+    return measure.main(["quiet", str(path), "--vdd", "1.8", "--start", "20e-6", "--message", "2e-6", "12e-6", *extra])
+
+
+def test_quiet_counts_false_edges_after_a_message(tmp_path, capsys):
+    quiet_raw(tmp_path / "supply.raw", MESSAGE + [(25e-6, 25.5e-6, 1.8)])
+    assert quiet(tmp_path / "supply.raw") == 0
     printed = capsys.readouterr().out
     assert "false_edges = 2" in printed
     assert "out2_peak_mv = 2" in printed
 
 
-@pytest.mark.parametrize("arming", [[], [(2e-6, 30e-6)], [(2e-6, 3e-6), (5e-6, 6e-6)]])
-def test_quiet_fails_unless_armed_and_low(tmp_path, arming):
-    quiet_raw(tmp_path / "supply.raw", arming)
-    assert measure.main(["quiet", str(tmp_path / "supply.raw"), "--vdd", "1.8", "--start", "10e-6", "--armed"]) == 1
+def test_quiet_counts_a_flag_left_high(tmp_path, capsys):
+    quiet_raw(tmp_path / "supply.raw", MESSAGE + [(16e-6, 50e-6, 1.8)])
+    assert quiet(tmp_path / "supply.raw") == 0
+    assert "false_edges = 1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("upper, lower", [(0.003, 0.012), (0.012, 0.003)])
+def test_quiet_takes_the_larger_lobe(tmp_path, capsys, upper, lower):
+    def out2(time):
+        sine = np.sin(2 * np.pi * 700e3 * time)
+        return 0.55 + np.where(sine >= 0, upper, lower) * sine
+    quiet_raw(tmp_path / "supply.raw", MESSAGE, out2)
+    assert quiet(tmp_path / "supply.raw") == 0
+    assert float(capsys.readouterr().out.split("out2_peak_mv = ")[1].split()[0]) == pytest.approx(12, rel=0.01)
+
+
+@pytest.mark.parametrize("edges, initial", [([], 0.0), ([(2.5e-6, 50e-6, 0.0)], 1.8),
+                                            ([(4e-6, 8e-6, 0.0), (8e-6, 50e-6, 1.8)], 1.8)])
+def test_quiet_fails_unless_the_message_raised_and_dropped_the_flag(tmp_path, edges, initial):
+    # The last case falls and then rises during the message, which is no rise followed by a fall.
+    quiet_raw(tmp_path / "supply.raw", edges, initial=initial)
+    assert quiet(tmp_path / "supply.raw") == 1
+
+
+# Message end
+
+def ending_raw(path, tail, end=40e-6):
+    quiet_raw(path, MESSAGE[:3] + tail, end=end)
+
+
+def test_message_end_last_pulse_then_low(tmp_path, capsys):
+    ending_raw(tmp_path / "end.raw", [(7.2e-6, 8.4e-6, 1.8)])
+    assert measure.main(["message_end", "--vdd", "1.8", "--case", str(tmp_path / "end.raw"), "2e-6", "7e-6"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("flag_low_us = ")[1].split()[0]) == pytest.approx(1.4, abs=0.01)
+    assert "late_edges = 0" in printed
+
+
+def test_message_end_flag_left_high(tmp_path, capsys):
+    ending_raw(tmp_path / "end.raw", [(8.8e-6, 50e-6, 1.8)])
+    assert measure.main(["message_end", "--vdd", "1.8", "--case", str(tmp_path / "end.raw"), "2e-6", "7e-6"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("flag_low_us = ")[1].split()[0]) == pytest.approx(25, abs=0.01)
+
+
+def test_message_end_counts_late_edges(tmp_path, capsys):
+    ending_raw(tmp_path / "end.raw", [(13e-6, 13.5e-6, 1.8), (20e-6, 21e-6, 1.8)])
+    assert measure.main(["message_end", "--vdd", "1.8", "--case", str(tmp_path / "end.raw"), "2e-6", "7e-6"]) == 0
+    printed = capsys.readouterr().out
+    assert "late_edges = 4" in printed
+    assert float(printed.split("flag_low_us = ")[1].split()[0]) == pytest.approx(14, abs=0.01)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_message_end_prints_the_worst_case(tmp_path, capsys, slow_first):
+    ending_raw(tmp_path / "slow.raw", [(7.2e-6, 10e-6, 1.8)])
+    ending_raw(tmp_path / "fast.raw", [(7.2e-6, 8e-6, 1.8)])
+    cases = [["--case", str(tmp_path / "slow.raw"), "2e-6", "7e-6"], ["--case", str(tmp_path / "fast.raw"), "2e-6", "7e-6"]]
+    if not slow_first:
+        cases.reverse()
+    assert measure.main(["message_end", "--vdd", "1.8", *cases[0], *cases[1]]) == 0
+    assert float(capsys.readouterr().out.split("flag_low_us = ")[1].split()[0]) == pytest.approx(3, abs=0.01)
+
+
+def test_message_end_fails_on_a_dead_flag_or_a_short_run(tmp_path):
+    quiet_raw(tmp_path / "dead.raw", [])
+    assert measure.main(["message_end", "--vdd", "1.8", "--case", str(tmp_path / "dead.raw"), "2e-6", "7e-6"]) == 1
+    ending_raw(tmp_path / "short.raw", [], end=30e-6)
+    assert measure.main(["message_end", "--vdd", "1.8", "--case", str(tmp_path / "short.raw"), "2e-6", "7e-6"]) == 1
+    assert measure.main(["message_end", "--vdd", "1.8", "--case", str(tmp_path / "none.raw"), "2e-6", "7e-6"]) == 1
