@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps tables trim test signoff check chain results clean
+.PHONY: all build deps tables trim test signoff check chain results crossings clean
 
 all: build
 
@@ -42,6 +42,10 @@ check: build test signoff
 chain: build
 	signoff sim signoff/pocwake.toml wake_950 --corner tt
 	$(PYTHON) -m pocwake.measure edges build/signoff/pocwake.sim.wake_950/spec/wake_950/tt/wake.raw --vdd 1.8
+
+# Each block's shortest bench and one chain run at the crossings of the ranges, outside CI
+crossings: build
+	$(PYTHON) -m pocwake.crossings
 
 # Results table of the last whole signoff run, for the docs
 results:

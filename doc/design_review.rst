@@ -79,3 +79,58 @@ A second reading of the plan found the case below.
      - The supply bench had no RF, so no falling slicer edge set the armed latch and the flag stayed gated low. A ripple that lifts out2 past the upper threshold and never below the lower one would then count no false edge, although in use an earlier message leaves the latch set and the same ripple raises the flag.
      - The supply bench arms the flag with a weak carrier burst, shows that it is armed with a second burst that raises and drops the flag, resets the gain stages with cc_short after each burst so that the slicer rests low, and only then applies the square wave. Its measurement fails unless the flag made exactly that rise and fall before the ripple.
      - Rows ``supply_noise``, ``supply_noise_mismatch`` and ``supply_ripple_out2``, which holds out2's excursion to the 8 mV ripple budget.
+
+Review of the first transistor chain
+------------------------------------
+
+The first chain was read as a designer reads it, with short scratch runs of its netlists and an audit of its benches and measurements. Every finding below was shown on a bench of the project before it was fixed, and no limit was eased. The reset that S1 added to the supply bench is withdrawn by D6, because the sequencer never makes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 28 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - The first carrier-filter resistor, 2 kohm into 4 pF, loaded the detector node and lna_out at the carrier, because the 4 pF is nearly a short there (99 ohm at 403 MHz). At tt, -40 dBm, 403 MHz and 4 uA a side the tone at det_out - rep_out was 22.6 mV pp, against 73 mV pp with 20 kohm into 0.4 pF.
+     - The first resistor is raised well above the LNA's output impedance and chosen for loading and noise together, with the carrier kept 40 dB down at 400 MHz and the filter corner at most 4 MHz at ff.
+     - Own row on the detector's 700 kHz tone at -40 dBm, 403 MHz and the committed code, every corner. Trim bench.
+   * - D2
+     - serious
+     - With an ideal sink in place of the legs, the tone peaked near 2 uA a side (23.7 mV pp at tt), while the eight codes spanned 4 to 9.25 uA, so the trim search could only find the range's lower edge.
+     - Filter capacitor and code range are chosen together so that the codes bracket the maximum over the bias line's -31 and +45 percent, and the code of largest conversion at tt is interior. The chain's gain is set from the lowest code's noise.
+     - Row ``trim_code_committed``. Conversion against code at tt, ss and ff in ``doc/conversion.md``.
+   * - D3
+     - serious
+     - slicer_noise was 4.22 mV rms at ff against 3 mV. About 2.1 mV of it was bias noise entering gain1 through its unfiltered tail-current gate line.
+     - The gain stages' tail gate lines are filtered, both high-pass corners stay at or above 100 kHz at ss, and the gain follows the lowest code's noise.
+     - Row ``slicer_noise`` at every corner and code (bench ``noise``, an estimate from .noise). Bench ``gain_stability`` prints the corners.
+   * - D4
+     - serious for layout
+     - res_high_po is drawn only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and several resistors (4 um and 1 um wide) could not be drawn at their simulated value.
+     - Every poly resistor of every block is at a drawable width, its length re-centred.
+     - LVS of the drawn blocks. Rows ``s11``, ``lna_gm_rs`` and the trim bench re-run.
+   * - D5
+     - moderate
+     - The LNA drew 2.51 mA at ff and 1.11 mA at ss, because its headers mirror a bias line that spreads by -31 and +45 percent, and the active current was judged at tt only.
+     - The spread is narrowed where it is cheap. Own rows hold the LNA's current to its budget and the active current to 4 mA at every corner.
+     - Own rows on ``lna_ac.lna_ma`` and ``current.active_ma``, every corner.
+   * - D6
+     - serious
+     - After an 8-cycle message at -40 dBm with no reset, out2 undershot by 92 to 246 mV and came to rest inside the hysteresis window centred on vcm_q, so the flag rose 1.7 to 1.9 us after the carrier stopped and stayed high at tt, ss and ff. The supply bench hid it by re-shorting the coupling capacitors after each burst.
+     - The slicer is high while out2 is above a 40 mV window that lies wholly above vcm_q, so the end transient gives one last pulse and leaves the flag low. A window below vcm_q was tried and fails, since the undershoot re-fires it. The supply bench arms the flag with a message, lets the chain settle with no reset, requires the flag low and only then applies the ripple.
+     - Own rows on ``message_end`` (messages at -40 and -46 dBm ending at several envelope phases, every corner). Rows ``supply_noise``, ``supply_noise_mismatch`` and ``supply_ripple_out2``.
+   * - D7
+     - serious for measurement
+     - The settle measure returned 0 for a flat trace, so a dead bias (2.3e-14 A at ss under the planted start-up fault) passed bias_startup. Mutants of the measurement code passed every test: out2_mv from the larger lobe, out2_peak_mv from the upper lobe only, the first edge timed from the window start or checked over three windows, an arming check that accepted a fall before a rise.
+     - A settle figure needs a live final value (half the line's nominal current for the bias, 0.3 V for lna_out) and a trace that moves, or it reports the whole span and fails its row. Known-answer cases kill each mutant.
+     - Rows ``bias_startup`` and ``lna_startup`` with the fault ``bias_startup_polarity``. ``tests/test_measure.py`` and ``tests/test_trim.py``.
+   * - D8
+     - serious for measurement
+     - The edge windows started at the envelope's minimum, where the chain's delay puts the flag's falls. At tt, 403 MHz and -50 dBm a flag with 18 clean edges counted one error, because a fall landed 8 ns before a boundary. The sens_46 miss at ss was the same artefact.
+     - One fixed grid of exactly eight windows at the bench's period, phased from the median phase of the rising edges, with each boundary mid-way through the low interval.
+     - ``tests/test_measure.py``: duty drifting from 47 to 53 percent and 30 percent duty give no error, and a missing pulse, a runt, a runt as the first edge and a stuck flag each count errors. A garbled raw file fails.
