@@ -18,6 +18,14 @@ cpad rf_in 0 300f
 * Test current into the output, off until the impedance run
 itest 0 lna_out dc 0 ac 0
 
+* Test sources for stage 1's admittances, reaching rf_in and the inner nets through capacitors that
+* stay at 1 aF until that run, so neither the operating point nor the other runs see them
+vtest_in test_in 0 dc 0 ac 0
+ctest_in test_in rf_in 1a
+vtest_out test_out 0 dc 0 ac 0
+ctest_out test_out xdut.stage1_out 1a
+ctest_rail xdut.rail1 0 1a
+
 * Enables through kit buffers
 venable enable_a 0 {vdd}
 xbuf_bias enable_a 0 0 vccd vccd bias_en sky130_fd_sc_hd__buf_2
@@ -30,13 +38,12 @@ xdet lna_out lna_ref det_out rep_out trim2 trim1 trim0 ibias_det rf_en vdda 0 de
 
 .control
 set num_threads=1
-save v(rf_in) v(lna_out) vsupl#branch
+save v(rf_in) v(lna_out) vsupl#branch vtest_in#branch vtest_out#branch
 
-* Take stage 1 gm and the supply current at the operating point
+* Take the supply current at the operating point
 op
-let gm_rs = 50*(@m.xdut.xamp1n.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xamp1p.msky130_fd_pr__pfet_01v8_lvt[gm])
 let lna_ma = abs(i(vsupl))*1e3
-print gm_rs lna_ma
+print lna_ma
 
 * Measure gain from rf_in to lna_out at each band edge
 ac lin 1 403e6 403e6
@@ -45,6 +52,26 @@ print gain_403_db
 ac lin 1 950e6 950e6
 let gain_950_db = db(v(lna_out)/v(rf_in))
 print gain_950_db
+
+* Take stage 1 gm as Y21 - Y12 at 10 MHz, with rf_in, stage1_out and rail1 held by 1 uF, because
+* the extracted netlist has no device that a probe could name
+alter @vrf[acmag] = 0
+alter @ctest_in[capacitance] = 1e-6
+alter @ctest_out[capacitance] = 1e-6
+alter @ctest_rail[capacitance] = 1e-6
+alter @vtest_in[acmag] = 1
+ac lin 1 10e6 10e6
+let y21 = -i(vtest_out)
+alter @vtest_in[acmag] = 0
+alter @vtest_out[acmag] = 1
+ac lin 1 10e6 10e6
+let y12 = -i(vtest_in)
+let gm_rs = 50*real(ac3.y21 - y12)
+print gm_rs
+alter @vtest_out[acmag] = 0
+alter @ctest_in[capacitance] = 1e-18
+alter @ctest_out[capacitance] = 1e-18
+alter @ctest_rail[capacitance] = 1e-18
 
 * Drive the output with the input terminated
 alter @vrf[acmag] = 0

@@ -26,9 +26,11 @@ cflag_out flag_out 0 20f
 
 .control
 set num_threads=1
-save v(xtop.lna_out) @m.xtop.xbias.xsink_g1.msky130_fd_pr__nfet_01v8[id]
+* Take the line current from gain1's mirror input, because the extracted bias has no device
+* that a probe could name
+save v(xtop.lna_out) @m.xtop.xgain1.xref.msky130_fd_pr__pfet_01v8[id]
 tran 5n 30u
-let ibias = @m.xtop.xbias.xsink_g1.msky130_fd_pr__nfet_01v8[id]
+let ibias = @m.xtop.xgain1.xref.msky130_fd_pr__pfet_01v8[id]
 let lna_out = v(xtop.lna_out)
 write startup.raw ibias lna_out
 .endc

@@ -3,5 +3,5 @@ Pocwake wake-up with a 915 MHz carrier at -40 dBm
 .include $ROOT/bench/wake.inc
 
 * 30 steps a carrier cycle
-.tran 1n 17u 0 36p
+.tran 1n 17.8u 0 36p
 .end

@@ -3,5 +3,5 @@ Pocwake wake-up with a 950 MHz carrier at -40 dBm
 .include $ROOT/bench/wake.inc
 
 * 30 steps a carrier cycle
-.tran 1n 17u 0 35p
+.tran 1n 17.8u 0 35p
 .end

@@ -8,18 +8,20 @@ xenp enb bias_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.
 xenn enb bias_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Constant-gm core, K = 4
-* gm/ID about 18 at L 1, tt: 0.6 uA/um, so 5 uA in 8 um (gm/ID table)
-xcore1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* L 4 because the core's current moved 7% for 0.18 V of supply at L 1, through DIBL and
+* channel-length modulation of the devices whose drains follow vdda.
+* gm/ID near 19 at L 4, tt: 0.15 uA/um, the L 2 row's 0.251 uA/um at gm/ID 20 halved (gm/ID table)
+xcore1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * four copies of the diode device set K
-xcore2a vbp vbn ndeg vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcore2b vbp vbn ndeg vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcore2c vbp vbn ndeg vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcore2d vbp vbn ndeg vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* n Vt ln 4 over R sets 5 uA in weak inversion; length trimmed in simulation
-xrdeg ndeg vssa vssa sky130_fd_pr__res_high_po w=1 l=41
-* gm/ID 10 at L 1, tt: 0.743 uA/um, so 5 uA in 6.7 um (gm/ID table)
-xcore3 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.7 l=1 nf=2 ad=0.97 as=1.94 pd=7.28 ps=14.56
-xcore4 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.7 l=1 nf=2 ad=0.97 as=1.94 pd=7.28 ps=14.56
+xcore2a vbp vbn ndeg vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xcore2b vbp vbn ndeg vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xcore2c vbp vbn ndeg vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xcore2d vbp vbn ndeg vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* n Vt ln 4 over R sets 4.8 uA at tt; length trimmed in simulation
+xrdeg ndeg vssa vssa sky130_fd_pr__res_high_po w=0.69 l=23.7
+* gm/ID near 10 at L 4, tt: 0.18 uA/um, the L 2 row's 0.325 uA/um halved (gm/ID table)
+xcore3 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=26.8 l=4 nf=4 ad=3.886 as=5.829 pd=27.96 ps=41.94
+xcore4 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=26.8 l=4 nf=4 ad=3.886 as=5.829 pd=27.96 ps=41.94
 
 * Decouple the gate lines to their rails
 xcbn vbn vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
@@ -39,11 +41,11 @@ xoffn vbn enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xoffp vbp bias_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Current sinks, one a block, copies of the diode device
-xsink_lna ibias_lna vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsink_det ibias_det vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsink_g1 ibias_g1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsink_g2 ibias_g2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsink_slc ibias_slc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsink_lna ibias_lna vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xsink_det ibias_det vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xsink_g1 ibias_g1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xsink_g2 ibias_g2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xsink_slc ibias_slc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * Pull every line to vdda while disabled, which shuts the mirrors in the blocks
 xup_lna ibias_lna bias_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -53,7 +55,7 @@ xup_g2 ibias_g2 bias_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 xup_slc ibias_slc bias_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Common-mode reference, a mirrored current into poly
-xcm_src ncm vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.7 l=1 nf=2 ad=0.97 as=1.94 pd=7.28 ps=14.56
+xcm_src ncm vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=26.8 l=4 nf=4 ad=3.886 as=5.829 pd=27.96 ps=41.94
 * 0.55 V at 5 uA
 xrcm ncm vssa vssa sky130_fd_pr__res_high_po w=0.35 l=125
 xccm ncm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -61,8 +63,4 @@ xccm ncm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrcf ncm vcm_q vssa sky130_fd_pr__res_high_po w=0.35 l=54
 xccf vcm_q vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Wire estimates
-cw_vbn vbn vssa 20f
-cw_vbp vbp vssa 10f
-cw_vcm vcm_q vssa 30f
 .ends bias

@@ -26,34 +26,57 @@ xpullup header_gate en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xgate_cap header_gate vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Current-source headers, fingers of the mirror's 4 um
-* 330 fingers: 1.53 mA at tt, pfet_01v8 so that the off header leaks picoamperes at ff
-* (Vth 0.87 V at L 0.5, gm/ID table), L 0.5 for gm/gds 108 (gm/ID table)
-xheader1 rail1 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1320 l=0.5 nf=330 ad=191.4 as=192.6 pd=1416 ps=1424
+* 266 fingers: 1.25 mA at tt and at most 1.9 mA at ff, pfet_01v8 so that the off header leaks
+* picoamperes at ff (Vth 0.87 V at L 0.5, gm/ID table), L 0.5 for gm/gds 108 (gm/ID table)
+xheader1 rail1 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1064 l=0.5 nf=266 ad=154.28 as=155.44 pd=1141.1 ps=1149.7
 * 24 fingers: 0.11 mA at tt, gm/gds 108 at L 0.5 (gm/ID table)
 xheader2 rail2 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
 * 6 fingers, a quarter of stage 2's header, gm/gds 108 at L 0.5 (gm/ID table)
 xheader_ref rail_ref header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * Virtual rail decoupling
-* 20 pF, 20 ohm at 400 MHz against 1/gmp of 78 ohm
-xrail1_cap rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 20 pF, 20 ohm at 400 MHz against 1/gmp of 78 ohm, sixteen units because the kit draws
+* cap_mim_m3_1 at most 30 um on a side
+xrail1_cap0 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap1 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap2 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap3 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap4 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap5 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap6 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap7 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap8 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap9 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap10 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap11 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap12 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap13 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap14 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrail1_cap15 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * 7.2 pF, 55 ohm at 400 MHz against 1/gmp of 790 ohm
-xrail2_cap rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xrail2_cap0 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrail2_cap1 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrail2_cap2 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrail2_cap3 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.8 pF, a quarter of stage 2's
 xrail_ref_cap rail_ref vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Stage 1, matched to 50 ohm by its feedback resistor
-* 1.53 mA in 480 um, 3.2 uA/um: gm/ID near 17 at L 0.35, tt (gm/ID table: 15 at 4.98 uA/um)
+* 1.25 mA in 540 um, 2.3 uA/um: gm/ID near 18 at L 0.35, tt (gm/ID table: 20 at 1.29 uA/um)
+* L 0.18 for more gm per current and less gate area than at L 0.35, so gm1 Rs holds at ss at 0.97 mA
 * lvt because VGS of 0.69 V (n) and 0.66 V (p) at ss leave the header 0.27 V of 1.62 V (gm/ID table)
-xamp1n stage1_out rf_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=480 l=0.35 nf=60 ad=69.6 as=71.92 pd=497.4 ps=514
-* 3.2 uA/um: gm/ID near 8 at L 0.35, tt (gm/ID table: 10 at 2 uA/um)
+xamp1n stage1_out rf_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=540 l=0.18 nf=60 ad=78.3 as=80.91 pd=557.4 ps=575.98
+* 2.6 uA/um: gm/ID near 9 at L 0.35, tt (gm/ID table: 10 at 2 uA/um)
 xamp1p stage1_out rf_in rail1 rail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=69.6 as=71.92 pd=497.4 ps=514
-* 274 ohm sets Rin near 50 ohm with gm1 of 39 mS
-xfeedback1 stage1_out rf_in vssa sky130_fd_pr__res_high_po w=4 l=2.1
+* 274 ohm sets Rin near 50 ohm with gm1 of 36 mS
+xfeedback1 stage1_out rf_in vssa sky130_fd_pr__res_high_po w=2.85 l=1.145
 
 * Interstage coupling
-* 3.2 pF, 17 times stage 2's gate capacitance
-xcouple stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 3.2 pF, 17 times stage 2's gate capacitance, in four units
+xcouple0 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcouple1 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcouple2 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcouple3 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Stage 2, self-biased, drives the detector
 * 0.11 mA in 52 um, 2.2 uA/um: gm/ID near 18 at L 0.35, tt (gm/ID table: 20 at 1.29 uA/um)
@@ -61,7 +84,7 @@ xamp2n lna_out stage2_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=52 l=0.35 nf=8 
 * 1.3 uA/um: gm/ID near 11 at L 0.35, tt (gm/ID table: 10 at 2 uA/um)
 xamp2p lna_out stage2_in rail2 rail2 sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
 * 13 kohm, bias only, so stage 1 sees a light load
-xfeedback2 lna_out stage2_in vssa sky130_fd_pr__res_high_po w=1 l=40
+xfeedback2 lna_out stage2_in vssa sky130_fd_pr__res_high_po w=0.35 l=12.47
 
 * Replica of stage 2 at a quarter of its current, input held by its own capacitor
 * 2 of stage 2's 8 fingers at its current density (gm/ID table: 20 at 1.29 uA/um)
@@ -69,14 +92,8 @@ xrefn lna_ref ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=13 l=0.35 nf=2 ad=1
 * 2 of stage 2's 8 fingers at its current density (gm/ID table: 10 at 2 uA/um)
 xrefp lna_ref ref_in rail_ref rail_ref sky130_fd_pr__pfet_01v8_lvt w=22 l=0.35 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
 * four times stage 2's feedback resistor
-xfeedback_ref lna_ref ref_in vssa sky130_fd_pr__res_high_po w=1 l=160
+xfeedback_ref lna_ref ref_in vssa sky130_fd_pr__res_high_po w=0.35 l=51.65
 * 0.8 pF, a quarter of the interstage coupling
 xref_hold ref_in vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* Wire estimates
-cw_rf_in rf_in vssa 20f
-cw_stage1_out stage1_out vssa 10f
-cw_stage2_in stage2_in vssa 5f
-cw_ref_in ref_in vssa 5f
-cw_header_gate header_gate vssa 30f
 .ends lna
