@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps tables trim test signoff check chain results crossings clean
+.PHONY: all build deps tables trim conversion test signoff check chain results crossings clean
 
 all: build
 
@@ -14,8 +14,27 @@ deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # Everything that the benches read, from source
-build: deps seq-vvp
+build: deps seq-vvp layout
 	$(PYTHON) -m pocwake.tables --build build/tables --out build/tables.md
+
+# Layout
+# Each drawn block is a gdstk script under layout/, run from the project's root
+LAYOUT_CELLS := lna detector bias
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: deps $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) layout/$*.py $@
+
+# Extraction with parallel fingers merged, which the chain benches simulate
+build/extracted/%.merged.spice: build/layout/%.gds ip/%.spice layout/merge.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
+# Pictures of the drawn blocks, committed as doc/layout_CELL.png
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/png.py build/layout/$$cell.gds doc/layout_$$cell.png; done
 
 # Device tables cited by the circuits
 tables: deps
@@ -24,6 +43,15 @@ tables: deps
 # Trim code at tt, written to bench/trim_code.inc
 trim: build
 	$(PYTHON) -m pocwake.trim --write
+
+# Detector conversion against trim code at tt, ss and ff, for doc/conversion.md
+conversion: build
+	mkdir -p build/conversion
+	for corner in tt ss ff; do \
+	  signoff sim signoff/pocwake.toml trim --corner $$corner; \
+	  cp build/signoff/pocwake.sim.trim/spec/trim/$$corner/command.log build/conversion/trim_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m pocwake.conversion build/conversion/trim_tt.txt build/conversion/trim_ss.txt build/conversion/trim_ff.txt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
