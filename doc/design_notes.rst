@@ -82,3 +82,102 @@ Wake-up bench
 -------------
 
 The wakeup bench stalled with a timestep too small at 0.5 us, the clock's first edge, at tt and ff. An edge exactly on the 0.5 us mark, which the 80 ps step limit divides evenly, stopped the solver where the co-simulated sequencer samples its inputs. The clock now starts 1.3 ns later, and the bench runs at every corner.
+
+LNA current and first-stage gm
+------------------------------
+
+The LNA drew 2.51 mA at ff and 1.11 mA at ss in lna_ac, against a budget of 1.6 mA at tt and at most
+2 mA, because the headers copy the bias line and that line moves from -26 to +38 percent over the
+corners. The headers of stage 1 were cut from 330 to 266 fingers (1.25 mA at tt). To keep gm1 Rs at
+1.5 with 0.97 mA at ss, stage 1's NMOS went from L 0.35 to L 0.18, which gives more gm per current and
+less gate area. The row lna_current (at most 2 mA, every corner) and active_current_corners (at most
+4 mA, every corner) were added.
+
+Results of lna_ac, s11 and lna_stability on the extracted LNA and bias (signoff sim on the tree committed as 04e3d04, with the detector still a schematic):
+
+======  ======  ============  ============  =====  ========  ======
+Corner  I (mA)  403 MHz (dB)  950 MHz (dB)  gm Rs  S11 (dB)  mu min
+======  ======  ============  ============  =====  ========  ======
+tt      1.374   30.17         24.06         1.815  -16.45    1.020
+ss      0.972   29.90         22.61         1.568  -13.66    1.025
+ff      1.956   28.58         24.09         2.059  -17.00    1.017
+======  ======  ============  ============  =====  ========  ======
+
+The crossings (signoff sim with signoff/crossings/crossings.toml, same tree) all hold:
+
+================  ======  ============  ============  =====  ========
+Corner            I (mA)  403 MHz (dB)  950 MHz (dB)  gm Rs  S11 (dB)
+================  ======  ============  ============  =====  ========
+ss_hot            1.336   29.53         22.29         1.558  -11.96
+ff_cold_low       1.319   29.63         24.51         1.984  -19.51
+ss_passives_low   1.323   30.77         25.07         2.022  -18.70
+ff_passives_high  1.452   27.92         22.13         1.614  -11.20
+================  ======  ============  ============  =====  ========
+
+Note that gm Rs at ss (1.568) and the current at ff (1.956 mA) both sit within 5 percent of their
+limits. Both follow the bias line, so a change that widens the line's spread will miss one of them.
+
+gm1 Rs on the extracted netlist
+-------------------------------
+
+lna_ac took gm1 from the probe of a named device, which the extracted netlist does not have. The bench
+now takes gm1 Rs as 50 times the real part of Y21 - Y12 of stage 1 at 10 MHz, driving rf_in and
+stage1_out through capacitors that are 1 aF except in that run. The schematic and the extraction give
+the same figure to four digits (1.815 at tt).
+
+Chain transients on the extraction
+----------------------------------
+
+Magic extracts each finger as its own transistor (444 in the LNA), and a chain transient on that
+netlist ran about three times slower than on the schematic. layout/merge.py joins parallel fingers with the same model, gate,
+bulk, size and nets into one device with nf fingers, keeping every wiring capacitance. The chain
+simulates build/extracted/CELL.merged.spice.
+
+Bias layout short
+-----------------
+
+signoff extract of the bias failed LVS with vbn shorted to vssa (one MIM and one nfet lost, 15 nets
+against 16). The 15 um decoupling capacitor on vbn had one NMOS unit boundary under it, so its vssa
+riser landed at x = 171.54 um while its vbn riser sat at the plate centre, 172.34 um. The two 0.8 um
+straps on metal 3 touched. The top-plate riser is now moved 3 um from the bottom one whenever they lie
+closer than 2.5 um. A connectivity probe with KLayout, cutting the layout in horizontal bands, placed
+the short between the vbn and vbn_p buses.
+
+Magic's device generator takes w per finger, whereas the schematics give the total width. The bias
+units are drawn at w 8 (NMOS) and 6.7 (PMOS) with nf 2, two units a device.
+
+Start-up bench on the extracted bias
+------------------------------------
+
+bench/startup.sp probed the drain current of xsink_g1, which no longer exists once the bias is
+extracted. It now reads the current of gain1's mirror input (xref), which carries the same line. The
+figure at ss rose from 0.91 to 2.60 us (2.58 us on the schematic bias, so the extraction is not the
+cause), because the line's own decoupling at gain1 still charges after the sink has settled.
+
+======  =========  ========
+Corner  bias (us)  LNA (us)
+======  =========  ========
+tt      1.67       0.89
+ss      2.60       1.25
+ff      1.04       0.60
+======  =========  ========
+
+Planted fault on a drawn bias
+-----------------------------
+
+Once the bias is drawn, the chain simulates its extraction, so a patch of ip/bias.spice alone moved
+no figure and would also fail the LVS match that make runs before merging. The patch of
+bias_startup_polarity now carries the same slip into layout/bias.py, and the fault rebuilds with
+make build/extracted/bias.merged.spice. In a patched copy of the tree the bias is dead at every corner
+(final line current near 1e-20 A) and startup gives bias_settle_us = 7.9 at tt, ss and ff against
+the 3 us limit.
+
+Pictures
+--------
+
+layout/png.py saved square pictures, because the view's box after zoom_fit is the viewport and not the
+cell. It now zooms to the top cell's bounding box.
+
+The startup bench at the crossings (extracted LNA and bias, tree of 04e3d04) gives 2.17, 1.41, 1.61 and
+1.47 us for the bias and 1.20, 0.81, 0.92 and 0.79 us for the LNA at ss_hot, ff_cold_low,
+ss_passives_low and ff_passives_high.
