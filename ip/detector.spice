@@ -39,15 +39,18 @@ xrsw2 nrep trim2b rl2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * Square-law devices
 * 0.19 to 0.63 uA/um at L 0.5 keeps gm/ID between 21 and 24 over the trim range (gm/ID table)
-xdiode ndet ndet vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrdiode nrep nrep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Each is drawn as two units of two 2.5 um fingers about a shared drain, which keeps the node's junction small.
+xdiode ndet ndet vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xrdiode nrep nrep vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * Coupling, 0.33 pF
+* The top plate faces the diode node, so the bottom plate's 4 fF to the substrate loads lna_out instead. The
+* drawn pair converts 0.6 percent more that way.
 * Cc/gm at code 0 is 8 ns at tt and 9 ns at ss, past 5 ns. The headers leave 0.5 mV of the supply's 700 kHz at
 * lna_out, so Cc passes about 0.02 mV of it to each path. The 1 mV on each output comes from gain1's inputs,
 * and the pair cancels it to 0.01 mV.
-xccdet lna_out ndet sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xccrep lna_ref nrep sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xccdet ndet lna_out sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xccrep nrep lna_ref sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * Carrier filters
 * 18 kohm into 0.4 pF. The resistor sits well above the LNA's 1 kohm at the carrier, and its noise stays below the

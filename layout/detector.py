@@ -25,7 +25,7 @@ switch = devices.device(PFET, w=1, l=0.15, nf=1)
 hold = devices.device(PFET, w=0.84, l=0.15, nf=1)
 inverter_p = devices.device(PFET, w=0.84, l=0.25, nf=1)
 inverter_n = devices.device(NFET, w=0.42, l=0.15, nf=1)
-diode = devices.device(NLVT, w=5, l=0.5, nf=1)
+diode = devices.device(NLVT, w=2.5, l=0.5, nf=2)
 first_resistor = devices.device("sky130_fd_pr__res_high_po_0p69", l=37)
 second_resistor = devices.device("sky130_fd_pr__res_high_po_1p41", l=7.5)
 coupling = devices.device(MIM, w=12.25, l=12.25)
@@ -68,26 +68,34 @@ Y_VSSA = 2.1
 Y_NMOS = 7.2
 Y_TRACK0 = 12.2
 track_y = {net: Y_TRACK0 + 0.8 * index for index, net in enumerate(TRACKS)}
+# The diode nodes also run along the top of the channel, sharing the tracks of the logic lines, which end
+# beyond the leg row. Row devices then reach them without crossing the channel.
+ROW_TRACK = {"ndet": "ndet_row", "nrep": "nrep_row"}
+track_y["ndet_row"] = track_y["rf_en"]
+track_y["nrep_row"] = track_y["trim2"]
 Y_PMOS = track_y[TRACKS[-1]] + 3.1
 Y_VDDA = Y_PMOS + 2.4
 columns = []
 track_vias = {}
 
 
-def column(net, x, y_from, y_to):
-    """Third-metal column from a device terminal to its channel track, or along the passive band."""
+def column(net, x, y_from, y_to, tracks=()):
+    """Third-metal column from a device terminal to its channel tracks, or along the passive band."""
     y0, y1 = sorted((y_from, y_to))
     kit.rect(top, "m3", x - COLUMN / 2, y0 - COLUMN / 2, x + COLUMN / 2, y1 + COLUMN / 2)
-    columns.append((net, x, y0, y1))
+    columns.append((net, x, y0, y1, tracks))
 
 
 def to_track(net, x, y_from):
-    """Column down or up to the net's track; a column that lands beside one of its own net shares that via."""
+    """Column down or up to the net's track; a column that lands beside one of its own net shares that via.
+
+    A diode node's terminals in the leg row take its row track."""
+    track = ROW_TRACK.get(net, net) if y_from > Y_PMOS - 2.0 else net
     kit.via(top, "m2", "m3", x, y_from)
-    column(net, x, y_from, track_y[net])
-    if all(abs(x - other) >= 0.6 for other in track_vias.get(net, [])):
-        kit.via(top, "m2", "m3", x, track_y[net])
-        track_vias.setdefault(net, []).append(x)
+    column(net, x, y_from, track_y[track], (track,))
+    if all(abs(x - other) >= 0.6 for other in track_vias.get(track, [])):
+        kit.via(top, "m2", "m3", x, track_y[track])
+        track_vias.setdefault(track, []).append(x)
 
 
 def to_rail(x, y_from, rail_y):
@@ -103,9 +111,11 @@ def ring_bar(placed, side):
     return (bar[1] + bar[3]) / 2
 
 
-def small(placed, gate, drain, source, upward):
-    """Join a one-finger transistor: gate and drain to the channel, source to the channel or its rail."""
-    source_strip, drain_strip = placed.strips()
+def small(placed, gate, drain, source, upward, side=1):
+    """Join a one-finger transistor: gate and drain to the channel, source to the channel or its rail.
+
+    side -1 takes a mirrored cell and draws the mirror image of the wiring."""
+    source_strip, drain_strip = placed.strips()[::side]
     above, below = placed.gate_pads()
     x, y = placed.x, placed.y
     rail = Y_VSSA if upward else Y_VDDA
@@ -114,8 +124,8 @@ def small(placed, gate, drain, source, upward):
 
     # Drain sideways to its column
     via12(dx, y)
-    kit.rect(top, "m2", dx - 0.13, y - 0.13, x + 1.0, y + 0.13)
-    to_track(drain, x + 1.0, y)
+    kit.rect(top, "m2", min(dx - 0.13, x + side), y - 0.13, max(dx + 0.13, x + side), y + 0.13)
+    to_track(drain, x + side, y)
 
     # Gate from the pad on the channel's side, the via grown away from the fingers
     pad = above[0] if upward else below[0]
@@ -133,21 +143,36 @@ def small(placed, gate, drain, source, upward):
         to_rail(sx, y, rail)
         via12(sx, bar_y)
     else:
-        kit.rect(top, "m2", x - 1.0, y - 0.13, sx + 0.13, y + 0.13)
-        to_track(source, x - 1.0, y)
-        via12(x + 0.3, bar_y)
-        to_rail(x + 0.3, bar_y, rail)
+        kit.rect(top, "m2", min(sx - 0.13, x - side), y - 0.13, max(sx + 0.13, x - side), y + 0.13)
+        to_track(source, x - side, y)
+        via12(x + 0.3 * side, bar_y)
+        to_rail(x + 0.3 * side, bar_y, rail)
 
 
-# Current legs and the mirror input, one row of unit devices
+# Current legs, trim switches and the mirror input, one row
 # Each leg's detector and replica units sit symmetric about the axis, and the odd counts pair up beside it.
-LEGS = ["dl2", "rl2", "ndet", "nrep", "dl1", "rl1", "rl2", "dl2", "dl0", "ndet",
-        "nrep", "rl0", "dl2", "rl2", "rl1", "dl1", "nrep", "ndet", "rl2", "dl2"]
-ROW = ["dummy"] + ["ibias_det"] * 4 + LEGS + ["ibias_det"] * 4 + ["dummy"]
+# The base units and the switches sit at the middle, so that the diode nodes stay short and the long leg
+# nets lie behind the switches, which the carrier does not cross.
+LEFT = ["dl2", "rl2", "dl1", "rl1", "rl2", "dl2", "dl0"]
+RIGHT = ["rl0", "dl2", "rl2", "rl1", "dl1", "rl2", "dl2"]
+MIDDLE = ["switch2", "switch1", "switch0", "nrep", "ndet", "ndet", "nrep", "ndet", "nrep", "switch0", "switch1", "switch2"]
+ROW = ["dummy"] + ["ibias_det"] * 4 + LEFT + MIDDLE + RIGHT + ["ibias_det"] * 4 + ["dummy"]
 PITCH = 3.56
 units = []
+gate_segments = [[]]
 for index, net in enumerate(ROW):
     x = (index - (len(ROW) - 1) / 2) * PITCH
+
+    # Trim switch, the detector's left of the axis and the replica's mirrored right of it
+    if net.startswith("switch"):
+        bit = net[-1]
+        side = 1 if x < 0 else -1
+        node, leg = ("ndet", f"dl{bit}") if x < 0 else ("nrep", f"rl{bit}")
+        small(place(switch, x, Y_PMOS, mirror=side < 0), f"trim{bit}b", node, leg, upward=False, side=side)
+        if gate_segments[-1]:
+            gate_segments.append([])
+        continue
+
     placed = place(unit, x, Y_PMOS)
     units.append(placed)
     bar_y = ring_bar(placed, "top")
@@ -157,23 +182,21 @@ for index, net in enumerate(ROW):
     if net == "dummy":
         kit.rect(top, "m1", x - 0.76, Y_PMOS - 0.215, x + 0.76, Y_PMOS + 0.65)
         continue
+    gate_segments[-1].append(x)
     via12(x + 0.645, Y_PMOS)
     to_track(net, x + 0.645, Y_PMOS)
     if net == "ibias_det":
         kit.rect(top, "m1", x + 0.3, Y_PMOS - 0.65, x + 0.76, Y_PMOS - 0.42)
         kit.rect(top, "m1", x + 0.53, Y_PMOS - 0.65, x + 0.76, Y_PMOS - 0.215)
-gate_line = (units[1].x - 0.48, Y_PMOS - 0.65, units[-2].x + 0.48, Y_PMOS - 0.42)
-kit.rect(top, "m1", *gate_line)
+
+# Gate line in three pieces between the switch groups, the middle one tied down to the bias track
+for segment in gate_segments:
+    kit.rect(top, "m1", segment[0] - 0.48, Y_PMOS - 0.65, segment[-1] + 0.48, Y_PMOS - 0.42)
+via12(0.0, Y_PMOS - 0.535)
+to_track("ibias_det", 0.0, Y_PMOS - 0.535)
 row_left = units[0].bbox()[0]
 row_right = units[-1].bbox()[2]
-
-# Trim switches, mirrored about the axis
-for bit in range(3):
-    offset = row_right + 3.0 + 3.4 * bit
-    for sign, leg, node in ((-1, f"dl{bit}", "ndet"), (1, f"rl{bit}", "nrep")):
-        placed = place(switch, sign * offset, Y_PMOS)
-        small(placed, f"trim{bit}b", node, leg, upward=False)
-x_logic = row_right + 3.0 + 3.4 * 3
+x_logic = row_right + 3.0
 
 # Line hold-off, then the trim inverters over their n devices
 placed = place(hold, x_logic, Y_PMOS)
@@ -183,28 +206,35 @@ for bit in range(3):
     small(place(inverter_p, x, Y_PMOS), f"trim{bit}", f"trim{bit}b", "vdda", upward=False)
     small(place(inverter_n, x, Y_NMOS), f"trim{bit}", f"trim{bit}b", "vssa", upward=True)
 x_end = x_logic + 3.4 * 3 + 1.5
-kit.rect(top, "nwell", row_left - 2.5 - 3.4 * 3, Y_PMOS - 1.8, x_end + 0.8, Y_PMOS + 1.8)
+kit.rect(top, "nwell", row_left - 2.5, Y_PMOS - 1.8, x_end + 0.8, Y_PMOS + 1.8)
 
 # Square-law devices, detector and replica in common centroid between dummies
+# Each unit is two fingers about a shared drain, which halves the drain junction on the diode node.
 QUAD = ["dummy", "ndet", "nrep", "nrep", "ndet", "dummy"]
 for index, net in enumerate(QUAD):
     x = (index - (len(QUAD) - 1) / 2) * 4.5
     placed = place(diode, x, Y_NMOS)
-    kit.rect(top, "m1", x - 0.23, Y_NMOS + 2.66, x + 0.51, Y_NMOS + 2.89)
-    kit.rect(top, "m1", x + 0.28, Y_NMOS + 2.4, x + 0.51, Y_NMOS + 2.89)
+
+    # Strap the gates to the shared drain
+    kit.rect(top, "m1", x - 0.625, Y_NMOS + 1.41, x + 0.625, Y_NMOS + 1.64)
+    kit.rect(top, "m1", x - 0.115, Y_NMOS + 1.2, x + 0.115, Y_NMOS + 1.64)
+
+    # Tie the sources and the ring to the rail
     bar_y = ring_bar(placed, "bottom")
-    via12(x - 0.395, Y_NMOS - 1.5)
-    via12(x - 0.395, bar_y)
-    to_rail(x - 0.395, Y_NMOS - 1.5, Y_VSSA)
+    for source_x in (x - 0.79, x + 0.79):
+        via12(source_x, Y_NMOS - 0.6)
+        to_rail(source_x, Y_NMOS - 0.6, Y_VSSA)
+    via12(x - 0.79, bar_y)
     if net == "dummy":
-        kit.rect(top, "m1", x - 0.51, Y_NMOS - 2.5, x + 0.51, Y_NMOS - 2.2)
+        via12(x, Y_NMOS - 0.6)
+        kit.rect(top, "m2", x - 0.92, Y_NMOS - 0.76, x + 0.92, Y_NMOS - 0.44)
         continue
-    via12(x + 0.395, Y_NMOS + 1.5)
-    to_track(net, x + 0.395, Y_NMOS + 1.5)
+    via12(x, Y_NMOS + 0.5)
+    to_track(net, x, Y_NMOS + 0.5)
 
 # Carrier filters and coupling, mirrored about the axis
 Y_BAND = -1.5
-X_NODE = 14.0
+X_NODE = 10.5
 X_VSSA = 31.0
 passive_bottom = 0.0
 for sign, node, mid, out, source in ((-1, "ndet", "dmid", "det_out", "lna_out"), (1, "nrep", "rmid", "rep_out", "lna_ref")):
@@ -223,18 +253,23 @@ for sign, node, mid, out, source in ((-1, "ndet", "dmid", "det_out", "lna_out"),
         via12(0.0, bar_y)
         passive_bottom = min(passive_bottom, bar_y)
 
-    # Coupling capacitor on the node column, its top plate the port
+    # Coupling capacitor with its top plate on the node, so the bottom plate's load to the substrate
+    # falls on the LNA's output instead
     cc = place(coupling, sign * 12.5, -12.0, mirror)
-    plate_top = cc.bbox()[3]
-    node_track = track_y[node]
-    kit.via(top, "m2", "m3", sign * X_NODE, node_track)
-    column(node, sign * X_NODE, node_track, plate_top - 0.5)
+    y_landing = cc.bbox()[3] + 1.6
+    node_tracks = (node, ROW_TRACK[node])
+    for track in node_tracks:
+        kit.via(top, "m2", "m3", sign * X_NODE, track_y[track])
+    column(node, sign * X_NODE, track_y[ROW_TRACK[node]], y_landing, node_tracks)
+    cc_plate = max(cc.shapes("m4"), key=lambda box: box[2] - box[0])
+    kit.via(top, "m3", "m4", sign * X_NODE, y_landing)
+    kit.rect(top, "m4", sign * X_NODE - 0.25, cc_plate[3] - 0.5, sign * X_NODE + 0.25, y_landing + 0.19)
     y_pad = (r1_high[1] + r1_high[3]) / 2
     via12(sign * 2.5, y_pad, 0.5, 0.6)
     kit.rect(top, "m2", min(sign * 2.5, sign * X_NODE) - 0.25, y_pad - 0.25, max(sign * 2.5, sign * X_NODE) + 0.25, y_pad + 0.25)
     kit.via(top, "m2", "m3", sign * X_NODE, y_pad)
-    cc_plate = max(cc.shapes("m4"), key=lambda box: box[2] - box[0])
-    kit.label(top, source, "m4", (cc_plate[0] + cc_plate[2]) / 2, (cc_plate[1] + cc_plate[3]) / 2, cc_plate)
+    cc_strap = min(cc.shapes("m4"), key=lambda box: box[2] - box[0])
+    kit.label(top, source, "m4", (cc_strap[0] + cc_strap[2]) / 2, (cc_strap[1] + cc_strap[3]) / 2, cc_strap)
 
     # Filter capacitors beside the resistors, top plates reached on fourth metal
     y_mid = (r1_low[1] + r1_low[3]) / 2
@@ -270,18 +305,18 @@ decap_plate = max(decap.shapes("m4"), key=lambda box: box[2] - box[0])
 y_plate = (decap_plate[1] + decap_plate[3]) / 2
 kit.rect(top, "m4", X_DECAP_COLUMN - 0.5, y_plate - 0.5, decap_plate[0] + 0.3, y_plate + 0.5)
 kit.via(top, "m3", "m4", X_DECAP_COLUMN, y_plate, 0.8, 0.8)
-column("ibias_det", X_DECAP_COLUMN, y_plate, track_y["ibias_det"])
+column("ibias_det", X_DECAP_COLUMN, y_plate, track_y["ibias_det"], ("ibias_det",))
 kit.via(top, "m2", "m3", X_DECAP_COLUMN, track_y["ibias_det"])
 
 # Rails and tracks
 x_left = -(X_VSSA + 0.5)
-kit.rect(top, "m2", min(x_left, row_left - 3.4 * 3 - 2.0), Y_VDDA - 0.6, d_x1, Y_VDDA + 0.6)
+kit.rect(top, "m2", min(x_left, row_left - 2.0), Y_VDDA - 0.6, d_x1, Y_VDDA + 0.6)
 kit.rect(top, "m2", x_left, Y_VSSA - 0.6, x_end, Y_VSSA + 0.6)
 track_ends = {}
-for net, x, _, _ in columns:
-    if net in track_y:
-        low, high = track_ends.get(net, (x, x))
-        track_ends[net] = (min(low, x), max(high, x))
+for _, x, _, _, tracks in columns:
+    for track in tracks:
+        low, high = track_ends.get(track, (x, x))
+        track_ends[track] = (min(low, x), max(high, x))
 for net, (low, high) in track_ends.items():
     y = track_y[net]
     if net in ("trim0", "trim1", "trim2", "rf_en", "ibias_det"):
@@ -289,9 +324,13 @@ for net, (low, high) in track_ends.items():
         kit.label(top, net, "m2", high - 0.2, y, (high - 0.4, y - 0.15, high, y + 0.15))
     kit.rect(top, "m2", low - 0.3, y - 0.15, high + 0.3, y + 0.15)
 
-# Check that no two nets' columns touch
-for index, (net_a, x_a, low_a, high_a) in enumerate(columns):
-    for net_b, x_b, low_b, high_b in columns[index + 1:]:
+# Check that tracks sharing a height stay apart and that no two nets' columns touch
+for track_a, (low_a, high_a) in track_ends.items():
+    for track_b, (low_b, high_b) in track_ends.items():
+        if track_a < track_b and track_y[track_a] == track_y[track_b] and low_a < high_b + 1.0 and low_b < high_a + 1.0:
+            raise SystemExit(f"tracks of {track_a} and {track_b} overlap")
+for index, (net_a, x_a, low_a, high_a, _) in enumerate(columns):
+    for net_b, x_b, low_b, high_b, _ in columns[index + 1:]:
         if net_a != net_b and abs(x_a - x_b) < COLUMN + 0.3 and low_a < high_b + COLUMN and low_b < high_a + COLUMN:
             raise SystemExit(f"columns of {net_a} and {net_b} touch at x {x_a:.3f} and {x_b:.3f}")
 
