@@ -181,3 +181,124 @@ cell. It now zooms to the top cell's bounding box.
 The startup bench at the crossings (extracted LNA and bias, tree of 04e3d04) gives 2.17, 1.41, 1.61 and
 1.47 us for the bias and 1.20, 0.81, 0.92 and 0.79 us for the LNA at ss_hot, ff_cold_low,
 ss_passives_low and ff_passives_high.
+
+Detector carrier filter, trim range and drawing
+-----------------------------------------------
+The first carrier filter, 2 kohm into 4 pF, loaded the carrier. At 403 MHz the 4 pF is about 100 ohm, so the
+2 kohm resistor hung on the diode node behind 0.33 pF of coupling and, through it, on lna_out, whose output
+impedance is about 1 kohm. The tone at rep_out - det_out was 22.6 mV peak to peak at tt, -40 dBm and 4 uA a side.
+The first section is now 18 kohm (0.69 by 37 um) into 0.4 pF and the second 2 kohm (1.41 by 7.5 um) into 1 pF.
+The resistor was chosen near the top of the 5 to 20 kohm range, where it still loads lna_out little and its noise
+stays near the pair's. The carrier is 45 dB below the diode node at det_out at 400 MHz at tt, 48 dB at ss and
+42 dB at ff (scratch AC run of the detector with the bias and gain1, code 0).
+
+The trim range missed the conversion maximum. Its codes spanned 4 to 9.25 uA a side while the maximum with the
+4 pF filter lay near 2 uA, so the search could only pick the range's edge. The smaller filter moves the maximum
+lower still. The legs are now units of 0.625 uA of the reference (1.875 uA base, legs of 0.625, 1.25 and
+2.5 uA), so the codes span 1.875 to 6.25 uA. The trim bench at tt (extracted LNA, detector schematic) now finds
+its maximum at code 2 (3.125 uA), 22.5 mV peak at 403 MHz and 8.04 mV at 950 MHz, and the curve falls on both
+sides, to 21.97 and 20.74 mV at 403 MHz at codes 0 and 7.
+
+The trim bench loaded gain1 with 0.2 pF instead of gain2's 2.15 pF input. The harness now loads out1 with
+2.15 pF of MIM.
+
+The trim search kept only codes within a noise limit of its own and had no test of its choice. It now takes the
+code of largest conversion at the weaker carrier, with a tie going to the higher code, and refuses a run with a
+code or a figure missing. Known-answer cases cover an interior maximum, both orders, ties and garbled input.
+
+At the lowest code Cc/gm is 8 ns at tt and 9 ns at ss, past the 5 ns of the architecture. The supply's 700 kHz
+residual was therefore measured on each path instead (scratch run, 30 mV peak to peak square wave on vdda and
+vccd, bias, LNA, detector at code 0 and gain1). Each output carries about 1 mV of it (0.99 mV at tt, 1.16 mV at
+ss, 0.81 mV at ff), but the same figure appears with lna_out and lna_ref replaced by a quiet source (0.97 mV at
+tt, 1.14 mV at ss). It enters through gain1's 4 pF input capacitors from its input nodes, which move by 1.8 to
+2 mV, and the pair cancels it to 0.01 mV. The Cc path carries about 0.02 mV, because the LNA's headers leave only
+0.5 mV at lna_out. Cc stays at 0.33 pF.
+
+An earlier comment on Cc gave each path's residual as 0.27 mV. No run reproduced it, and the comment now gives
+the figures above.
+
+The trim choice moved from code 2 to code 3 once the detector was drawn. With the detector schematic (wire
+estimates in) and the schematic bias, the trim bench at tt found 8.04 mV at code 2 and 7.92 mV at code 3 at
+950 MHz. With the lna, bias and detector extracted it found 5.214 mV at code 2 and 5.218 mV at code 3, so the
+committed code 2 missed trim_code_committed by one code. The maximum is flat, with codes 1 to 4 within 2 percent
+at tt, and any change to the LNA or the detector's node can move the choice by one code. bench/trim_code.inc was
+regenerated with ``make trim`` on the extracted chain, which gives code 3. The conversion falls on both sides of
+the maximum at every corner, and the bench chose code 3 at ss and code 1 at ff (``make conversion``), so the
+eight currents bracket it over the bias line's -31 and +45 percent.
+
+The drawn detector converts 2.3 dB less than its schematic in the same chain (trim harness at tt, code 3,
+403 MHz, extracted lna and bias: 17.71 mV against 23.10 mV at rep_out - det_out). The carrier at the diode node
+falls from 92.9 to 77.9 mV, because the drawn node carries about 35 fF more than the schematic. Of this 19.5 fF
+is to vssa, and the rest couples to the leg and switch nets, to the replica node (4.8 fF) and to the trim lines.
+The node's track runs the width of the interdigitated leg row (about 90 um) to reach the trim switches beyond its
+end, and the switched-in leg nets add their own wiring. With the node's parasitic capacitors removed from the
+extraction the carrier at the node comes back to 91.2 mV. The tone row still holds with a wide margin on the
+extracted detector (16.6 mV at tt, 16.0 mV at ss and 11.1 mV at ff, against 1.2 mV), so the layout is left as
+it is for now. A shorter leg row (two rows of units) or a poly resistor between the leg network and the diode
+node could recover part of the loss. Neither has been tried.
+
+The pair's noise falls only 11 percent from code 0 to code 7 (38.7 to 34.6 uV rms at tt), far less than the
+1/sqrt(I) of shot noise. A breakdown at code 0 and tt (scratch .noise of the trim harness, extracted lna, bias
+and detector) gives 45 percent of the noise power to the two diodes, 27 percent to the two 18 kohm filter
+resistors and 20 percent to the two 1.875 uA base legs. Only the diodes and legs scale with the code.
+
+The diode nodes of the drawn pair were shortened. In the first drawing the base units sat spread through the
+leg row and the trim switches beyond its end, so the node's track crossed the whole row (about 90 um) and six
+columns ran from the row through the channel to it. The extraction gave each node 34.8 fF besides the coupling
+capacitor. The row now holds the base units and the six trim switches in its middle, with the switched units
+outside them, so the long leg nets lie behind the switches, where the carrier does not reach. The node runs in
+two short pieces, one along the top of the channel for the row (on the heights of the logic lines, which end
+beyond the row) and one along the bottom for the diodes, joined by the column down to the coupling capacitor.
+The replica's switches are mirrored copies of the detector's, so that both nodes have the same neighbours.
+
+Two smaller changes followed. Each diode unit is two 2.5 um fingers about a shared drain, which halves the drain
+junction on the node. The coupling capacitor has its top plate on the node, so the bottom plate's 4.4 fF to the
+substrate loads lna_out instead. The schematic follows both (nf=4 on the diodes, the Cc terminals swapped).
+
+Each step was extracted and run in the trim harness at tt, code 3, 403 MHz (scratch copy of the bench's deck,
+same lna, bias and gain1).
+
+=========================================  =========  =========  ===============
+Layout                                     ndet (fF)  nrep (fF)  Conversion (mV)
+=========================================  =========  =========  ===============
+Committed (d1ede4e)                        34.8       34.7       17.71
+Base units and switches in the middle      28.5       28.9       not run
+Row pieces on the top of the channel       22.6       23.4       19.13
+Cc top plate on the node                   18.9       19.7       19.24
+Diodes with shared drains                  18.8       19.9       19.39
+Replica switches mirrored                  18.8       19.0       19.39
+=========================================  =========  =========  ===============
+
+The node figures leave out the 14.1 fF from the node to lna_out beside Cc. The plate swap alone gained only
+0.6 percent, because lna_out drops by about as much as the node gains.
+
+The trim bench at tt (``signoff sim signoff/pocwake.toml trim --corner tt``, working tree of 3021839, with gain1 and gain2 still changing, extracted lna,
+bias and detector) now gives the following, in mV peak of the 700 kHz tone at rep_out - det_out and uV rms.
+
+========  =====  =====  =====  =====  =====  =====  =====  =====
+Code      0      1      2      3      4      5      6      7
+========  =====  =====  =====  =====  =====  =====  =====  =====
+403 MHz   18.56  19.26  19.42  19.39  19.08  18.82  18.42  18.06
+950 MHz   5.91   6.11   6.16   6.15   6.07   5.99   5.88   5.78
+Noise     38.59  37.60  36.82  36.19  35.67  35.24  34.88  34.56
+========  =====  =====  =====  =====  =====  =====  =====  =====
+
+At code 3 the conversion rose from 17.71 to 19.39 mV at 403 MHz (0.79 dB) and from 5.22 to 6.15 mV at
+950 MHz (1.42 dB), and the carrier loss from lna_out to the node fell from 3.02 to 2.27 dB. The bench's choice
+moved from code 3 back to code 2 (6.162 against 6.147 mV at 950 MHz), so trim_code_committed misses by one
+code until ``make trim`` is rerun.
+
+The drawn pair still converts 1.5 dB less than its schematic (23.10 mV), and 22.31 mV was reached with every
+parasitic capacitor of both nodes removed from the committed extraction. A split extraction, with the row's
+piece of the node cut off, puts 7.3 fF of the remaining wiring on the row's side, plus the drains of the base
+units and switches. A cascode on the base leg, like the switched legs have, with the cascodes placed beside the
+quad would hide most of that, but it was not tried. A poly resistor between the legs and the node was not used.
+res_high_po has about 320 ohm per square, so 50 kohm is 0.35 by 55 um, and the resistor's own capacitance and
+its loss at the carrier would take back most of what it hides.
+
+detector_tone (``signoff sim signoff/pocwake.toml detector_tone --corner X``, committed code 3, working tree of 3021839, with gain1 and gain2 still changing)
+rose from 16.64 to 18.27 mV at tt, from 15.99 to 17.68 mV at ss and from 11.10 to 12.07 mV at ff. The figures
+before are those of d1ede4e, and reruns of its extraction in the present tree gave 15.99 mV at ss and 11.10 mV
+at ff again. The block row detector_block_tone gives 2.21, 2.30 and 2.05 mV at tt, ss and ff
+(``signoff run signoff/detector.toml``, PASS, replica_gate_contact caught by LVS). The block grew from 22595 to
+22720 um2.
