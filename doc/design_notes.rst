@@ -103,7 +103,7 @@ ss      0.972   29.90         22.61         1.568  -13.66    1.025
 ff      1.956   28.58         24.09         2.059  -17.00    1.017
 ======  ======  ============  ============  =====  ========  ======
 
-The crossings (signoff sim with signoff/crossings/crossings.toml, same tree) all hold:
+The crossings (signoff sim with the crossing configurations under signoff/crossings/, same tree) all hold:
 
 ================  ======  ============  ============  =====  ========
 Corner            I (mA)  403 MHz (dB)  950 MHz (dB)  gm Rs  S11 (dB)

@@ -8,7 +8,7 @@ from datetime import datetime, timezone
 
 from .ngspice import ROOT
 
-CONFIG = "signoff/crossings/crossings.toml"
+CONFIG = "signoff/crossings/{corner}.toml"
 CORNERS = {
     "ss_hot": "ss, 1.62 V, 85 C, res and cap high",
     "ff_cold_low": "ff, 1.62 V, -20 C, res and cap low",
@@ -19,16 +19,14 @@ BENCHES = ["lna_ac", "s11", "startup", "detector_tone", "gain_stability", "noise
 OUTPUT = ROOT / "doc" / "crossings.md"
 
 
-def bench_runs(bench):
-    """Every crossing of one bench, one after another, since runs of one bench share a folder."""
-    results = {}
-    for corner in CORNERS:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT, capture_output=True,
-                              text=True)
-        lines = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
-        results[corner] = summary(bench, corner, done.returncode, lines)
-        print(f"crossings: {bench} at {corner}: {results[corner][0]}", flush=True)
-    return results
+def bench_run(bench, corner):
+    """One bench at one crossing, on that crossing's own configuration, so that runs share no folder."""
+    done = subprocess.run(["signoff", "sim", CONFIG.format(corner=corner), bench, "--corner", corner], cwd=ROOT,
+                          capture_output=True, text=True)
+    lines = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+    result = summary(bench, corner, done.returncode, lines)
+    print(f"crossings: {bench} at {corner}: {result[0]}", flush=True)
+    return result
 
 
 def summary(bench, corner, code, lines):
@@ -59,18 +57,19 @@ def write(results, benches, commit):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--bench", action="append", help="run only these benches")
     arguments = parser.parse_args()
     benches = arguments.bench or BENCHES
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    # Start the chain runs first, because they take longest
+    ordered = sorted(benches, key=lambda bench: not bench.startswith("wake"))
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {pool.submit(bench_runs, bench): bench for bench in benches}
+        futures = {pool.submit(bench_run, bench, corner): (bench, corner) for bench in ordered for corner in CORNERS}
         for future in concurrent.futures.as_completed(futures):
-            for corner, result in future.result().items():
-                results[futures[future], corner] = result
+            results[futures[future]] = future.result()
     write(results, benches, commit)
     print(f"crossings: wrote {OUTPUT.relative_to(ROOT)}")
     return 0
