@@ -36,7 +36,7 @@ ivolt2 xtop.xgain2.ota_out xtop.out2 dc 0 ac 0
 icurrent2 0 xtop.out2 dc 0 ac 0
 
 * Twin of the output resistors, whose impedance the loop gains need
-xtwin twin 0 0 sky130_fd_pr__res_high_po w=1 l=2
+xtwin twin 0 0 sky130_fd_pr__res_high_po w=1.41 l=3.2
 itwin 0 twin dc 0 ac 1
 
 .control

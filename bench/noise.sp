@@ -31,7 +31,8 @@ xflag_load flag 0 0 vccd vccd flag_out sky130_fd_sc_hd__buf_2
 cflag_out flag_out 0 20f
 
 * Estimate only: .noise linearises the chain at its operating point, so the detector's mixing of RF noise is left out.
-* The margin is the slicer's 40 mV half-window less 8 mV of ripple and 8 mV of offset, in units of the noise.
+* The slicer compares out2 with its lifted reference, so the noise is taken between the two. The margin is the falling
+* threshold's 31 mV above vcm_q less 8 mV of ripple and 8 mV of offset, in units of the noise.
 .control
 set num_threads=1
 let supply = @vsupa[dc]
@@ -45,7 +46,7 @@ foreach b2 0 1
       alter vtrim2 dc = level2
       alter vtrim1 dc = level1
       alter vtrim0 dc = level0
-      noise v(xtop.out2, xtop.vcm_q) vrf dec 20 100k 2meg
+      noise v(xtop.out2, xtop.xslicer.reference) vrf dec 20 100k 2meg
       set noiseplot = $curplot
       setplot const
       let total = {$noiseplot}.onoise_total*1e3
@@ -57,7 +58,7 @@ foreach b2 0 1
   end
 end
 let slicer_noise_mv = worst
-let margin_sigma = 24/worst
+let margin_sigma = 15/worst
 echo "slicer_noise_mv = $&slicer_noise_mv"
 echo "margin_sigma = $&margin_sigma"
 .endc

@@ -5,9 +5,19 @@
 * gm/ID 10 at L 1, tt: 1.17 uA/um, so 5 uA in 4 um (gm/ID table)
 xref ibias_g1 ibias_g1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * ten times the reference for a 50 uA tail, which the noise budget sets
-xtail tail ibias_g1 vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xtail tail tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 * 0.8 pF holds the gate line to vdda against supply steps
 xcbias ibias_g1 vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Tail gate filter, 4 Mohm into 3.6 pF
+* Filter the tail's gate at 11 kHz, because the bias line carries the reference's noise across the band and the tail
+* turns it into output noise. The resistor is shorted while cc_short is high, so the tail settles with the bias line.
+xfilter ibias_g1 tail_gate vssa sky130_fd_pr__res_high_po w=0.35 l=4110
+xcfilter1 tail_gate vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfilter2 tail_gate vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* minimum transmission gate
+xbypass_n ibias_g1 cc_short tail_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypass_p ibias_g1 cc_short_b tail_gate vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Input pair
 * 0.18 uA/um at L 1.5 gives gm/ID near 14, between the L 1 and L 2 rows at gm/ID 15 (0.135 and 0.065 uA/um, gm/ID table)
@@ -27,28 +37,34 @@ xdegen_o source_load vssa vssa sky130_fd_pr__res_high_po w=0.35 l=7.5
 
 * Series output resistor of about 1 kohm
 * It is the point where the stability testbench breaks the loop, and it is negligible against the output resistance.
-xprobe ota_out out1 vssa sky130_fd_pr__res_high_po w=1 l=2
+xprobe ota_out out1 vssa sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* Input capacitors, 4 pF each
+* Input capacitors, 4 pF each in three squares
 * 4 pF holds the high-pass resistors' noise near 10 uV rms in the band
-xcin_det det_out inn sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xcin_rep rep_out inp sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xcin_det1 det_out inn sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+xcin_det2 det_out inn sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+xcin_det3 det_out inn sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+xcin_rep1 rep_out inp sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+xcin_rep2 rep_out inp sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+xcin_rep3 rep_out inp sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
 
-* Feedback capacitors, 0.32 pF each
-* a ratio of 12.4 gives 20 dB at 700 kHz with the finite loop gain
-xcf_det inn out1 sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
-xcf_rep inp vcm_q sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55
+* Feedback capacitors, 0.55 pF each
+* A ratio of 7.2 gives 15.7 dB at 700 kHz with the finite loop gain. G1 sits 4 dB under 20 dB, because the detector's
+* lighter filter raised its conversion and its noise, and the slicer noise at code 0 must stay near 2.5 mV at ff.
+xcf_det inn out1 sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+xcf_rep inp vcm_q sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
-* High-pass resistors, 3.9 Mohm each
+* High-pass resistors, 1.8 Mohm each
+* 1.8 Mohm against 0.55 pF puts the corner at 133 kHz at tt and 110 kHz at ss.
 * Each is split in four so that its distributed capacitance to the substrate is modelled.
-xres_det1 inn tap_det1 vssa sky130_fd_pr__res_high_po w=0.35 l=980
-xres_det2 tap_det1 tap_det2 vssa sky130_fd_pr__res_high_po w=0.35 l=980
-xres_det3 tap_det2 tap_det3 vssa sky130_fd_pr__res_high_po w=0.35 l=980
-xres_det4 tap_det3 out1 vssa sky130_fd_pr__res_high_po w=0.35 l=980
-xres_rep1 inp tap_rep1 vssa sky130_fd_pr__res_high_po w=0.35 l=980
-xres_rep2 tap_rep1 tap_rep2 vssa sky130_fd_pr__res_high_po w=0.35 l=980
-xres_rep3 tap_rep2 tap_rep3 vssa sky130_fd_pr__res_high_po w=0.35 l=980
-xres_rep4 tap_rep3 vcm_q vssa sky130_fd_pr__res_high_po w=0.35 l=980
+xres_det1 inn tap_det1 vssa sky130_fd_pr__res_high_po w=0.35 l=450
+xres_det2 tap_det1 tap_det2 vssa sky130_fd_pr__res_high_po w=0.35 l=450
+xres_det3 tap_det2 tap_det3 vssa sky130_fd_pr__res_high_po w=0.35 l=450
+xres_det4 tap_det3 out1 vssa sky130_fd_pr__res_high_po w=0.35 l=450
+xres_rep1 inp tap_rep1 vssa sky130_fd_pr__res_high_po w=0.35 l=450
+xres_rep2 tap_rep1 tap_rep2 vssa sky130_fd_pr__res_high_po w=0.35 l=450
+xres_rep3 tap_rep2 tap_rep3 vssa sky130_fd_pr__res_high_po w=0.35 l=450
+xres_rep4 tap_rep3 vcm_q vssa sky130_fd_pr__res_high_po w=0.35 l=450
 
 * Coupling short
 * minimum inverter, 5 fF load: 51 ps rising (inverter delay table)
@@ -65,6 +81,7 @@ xswitch_rep_p inp cc_short_b vcm_q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 cw_inn inn vssa 5f
 cw_inp inp vssa 5f
 cw_tail tail vssa 5f
+cw_tail_gate tail_gate vssa 3f
 cw_mirror mirror vssa 3f
 cw_ota_out ota_out vssa 5f
 cw_out1 out1 vssa 10f

@@ -4,39 +4,57 @@
 * Bias mirror, gate line decoupled to vdda
 * gm/ID 10 at L 1, tt: 1.17 uA/um, so 5 uA in 4 um (gm/ID table)
 xref ibias_slc ibias_slc vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* twice the reference for a 10 uA tail, which keeps the delay near 20 ns
-xtail tail ibias_slc vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* 3.5 times the reference for a 17.5 uA tail, which holds the delay under 50 ns with the 40 mV window
+xtail tail ibias_slc vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
 * 0.8 pF holds the gate line to vdda against supply steps
 xcbias ibias_slc vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* Reference lifted above vcm_q
+* A copy of the bias current through poly lifts the reference by I R, so that the whole window lies above vcm_q and
+* the undershoot at the end of a message leaves the slicer low. The same current is drawn back out of vcm_q, which
+* would otherwise move by 0.1 V.
+* 0.42/4 against the 4/1 diode: about 0.25 uA, near gm/ID 15 (gm/ID table, pfet_01v8 L 2 row scaled by length)
+xlift_src reference ibias_slc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the same device
+xreturn_src return ibias_slc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.25 uA in 1 um at L 4 is near gm/ID 15 (gm/ID table, nfet_01v8 L 2 rows scaled by length)
+xreturn_diode return return vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the same device
+xreturn vcm_q return vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 195 kohm, trimmed in simulation for a falling threshold of vcm_q + 31 mV at every corner
+xlift reference vcm_q vssa sky130_fd_pr__res_high_po w=0.35 l=215
+
 * Reference decoupling
-* Load vcm_q with 4 pF here, because the pair's tail moves with out2 and its gate capacitance pushes the 700 kHz signal
-* and each switching kick into the shared reference. A series filter would hold each kick for its time constant and
-* act as extra hysteresis.
-xcref vcm_q vssa sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* The pair's tail follows out2 and pushes it into the reference through the gate capacitance. 4 pF holds that to
+* about 5 mV, and 1.8 pF keeps what passes the lift resistor off vcm_q.
+xcref1 reference vssa sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+xcref2 reference vssa sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+xcref3 reference vssa sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+xcvcm vcm_q vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Input pair, wells tied to the common source so that supply steps do not reach out2 and vcm_q through the wells
 * 150 um2 a device for offset, as in gain2; 0.083 uA/um at L 2.5 is gm/ID near 15 (gm/ID table, L 2 rows)
-xin_signal load_in out2 tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xin_signal load_signal out2 tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 * the same device
-xin_ref load_ref vcm_q tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xin_ref load_ref reference tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=2.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * Loads with cross-coupled hysteresis
-* 7.9 uA/um at L 2 when fully switched, near gm/ID 5 (8.58 uA/um, gm/ID table), so their mismatch is referred down by the pair
-xdiode_in load_in load_in vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=2 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+* 8.1 uA/um at L 2 when fully switched, near gm/ID 5 (8.58 uA/um, gm/ID table), so their mismatch is referred down by the pair
+xdiode_signal load_signal load_signal vssa vssa sky130_fd_pr__nfet_01v8 w=2.15 l=2 nf=5 ad=0.3741 as=0.3741 pd=4.32 ps=4.32
 * the same device
-xdiode_ref load_ref load_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=2 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-* 2.4 um against the diode's 1.26 um (a ratio of 1.9) sets the hysteresis, trimmed in simulation to 40 mV at tt.
-xcross_in load_in load_ref vssa vssa sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=5 ad=0.4176 as=0.4176 pd=4.62 ps=4.62
+xdiode_ref load_ref load_ref vssa vssa sky130_fd_pr__nfet_01v8 w=2.15 l=2 nf=5 ad=0.3741 as=0.3741 pd=4.32 ps=4.32
+* Seven fingers against the diode's five set the hysteresis, trimmed in simulation to 40 mV at tt (32 at ss, 49 at ff).
+xcross_signal load_signal load_ref vssa vssa sky130_fd_pr__nfet_01v8 w=2.94 l=2 nf=7 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
 * the same device
-xcross_ref load_ref load_in vssa vssa sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=5 ad=0.4176 as=0.4176 pd=4.62 ps=4.62
+xcross_ref load_ref load_signal vssa vssa sky130_fd_pr__nfet_01v8 w=2.94 l=2 nf=7 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
 
 * Output stage
-* copies of the diodes, so each side mirrors up to the 10 uA tail
-xfollow_in mirror load_in vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=2 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+* Two fifths of each diode, up to 7 uA. The reference side pulls the decision up, so the slicer is high while out2
+* is above the window.
+xfollow_ref mirror load_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 * the same device
-xfollow_ref decision load_ref vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=2 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-* gm/ID 5 at L 1, tt: 5.1 uA/um, so 10 uA in 2 um (gm/ID table)
+xfollow_signal decision load_signal vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* gm/ID 5 at L 1, tt: 5.1 uA/um, so up to 10 uA in 2 um (gm/ID table)
 xpush_diode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the same device
 xpush decision mirror vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -108,8 +126,9 @@ xdrive_p flag flag_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 xdrive_n flag flag_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire estimates
-cw_load_in load_in vssa 3f
+cw_load_signal load_signal vssa 3f
 cw_load_ref load_ref vssa 3f
+cw_reference reference vssa 5f
 cw_decision decision vssa 2f
 cw_armed armed vssa 2f
 cw_flag flag vssa 10f
