@@ -52,7 +52,7 @@ The first supply runs left the carrier on and the ripple off, because the harnes
 
 A carrier burst that stopped abruptly left the slicer high. The two high-pass stages answer the end of the burst with an undershoot of about a quarter of the step at out2 (45 mV after a 190 mV step at -46 dBm, tt), which crosses the lower threshold 2 us after the burst. A weaker burst at -52 dBm gave too small a step to move the slicer at all. Fading each burst out instead did not serve every corner: over 4 us the recovery still crossed at ss (39 mV against 33.5 mV of hysteresis) and in one mismatch sample at tt, and over 8 us the swing at ff (38 mV) no longer reached its 45 mV threshold, so the flag stayed high. The step at out2 for a given carrier power spreads by two to one over the corners, while the window between the hysteresis and its undershoot is narrower than that. The bench now pulses cc_short for 1.2 us after each burst while the slicer is low, which resets the gain stages to vcm_q inside the hysteresis. The measurement checks that the flag made one rise and one fall before the ripple starts.
 
-Note that a message which ends abruptly can leave the flag high in the same way until the next disturbance. No row of the specification covers the flag after a message, and this is left as it is.
+A message which ended abruptly left the flag high in the same way. That fault, and the slicer window that mends it, are described under the gain stages and slicer after the detector's filter change.
 
 Gain stages and slicer
 ----------------------
@@ -302,3 +302,21 @@ before are those of d1ede4e, and reruns of its extraction in the present tree ga
 at ff again. The block row detector_block_tone gives 2.21, 2.30 and 2.05 mV at tt, ss and ff
 (``signoff run signoff/detector.toml``, PASS, replica_gate_contact caught by LVS). The block grew from 22595 to
 22720 um2.
+
+Gain stages and slicer after the detector's filter change
+---------------------------------------------------------
+The flag stayed high after every message. The slicer's hysteresis window was centred on vcm_q, and when a message's carrier stopped, out2 jumped up, undershot by 92 to 246 mV and came to rest at vcm_q inside the window, so the slicer kept whatever state the undershoot left. After an 8-cycle message at -40 dBm with no reset, the flag rose 1.7 to 1.9 us after the carrier stopped and stayed high at tt, ss and ff. The supply bench hid this, because it pulsed cc_short after each burst, which the sequencer never does. The slicer now compares out2 with a reference lifted above vcm_q by a copy of its bias current through 195 kohm of poly, and the same current is drawn back out of vcm_q. Its inputs were swapped so that it is high while out2 is above the window. The falling threshold is vcm_q + 31.3 mV at tt, 32.1 mV at ss and 31.2 mV at ff, and the rising threshold is 40, 33 and 50 mV higher (scratch slicer bench, slow ramp on out2). The end of a message now gives one last pulse, and the undershoot moves out2 away from the rising threshold, so the flag stays low. The message_end and message_end_46 benches cover this at every corner, and the supply bench now arms the flag with a message and lets the chain settle with no reset.
+
+The tail-current gates of both gain stages took the bias line's noise across the whole band. With the old detector filter, slicer_noise was 4.22 mV rms at ff and code 0 (noise bench), of which about 2.1 mV came from the bias core through gain1's tail. Each tail gate now goes through 4 Mohm into 3.6 pF (an 11 kHz corner), and the resistor is shorted while cc_short is high, so the tails still settle with the bias line at power-up. The bias block now adds 0.2 mV at tt.
+
+The lighter detector filter raised the tone at rep_out - det_out by about 10 dB and the pair's noise with it (39.5 uV rms at code 0, tt). With G1 at 20 dB, slicer_noise was 3.61 mV at tt, 3.22 mV at ss and 3.83 mV at ff at code 0 (noise bench, the tree committed as e97875c), and the detector pair with its 18 kohm filter resistors gave 3.28 mV of the 3.61 mV. gain1's feedback capacitors were raised from 0.32 to 0.55 pF, which sets G1 to 15.7 dB at tt, and its high-pass resistors were cut from 3.1 to 1.8 Mohm to hold the corner. slicer_noise is now 2.34 mV at tt, 2.09 mV at ss and 2.49 mV at ff, all at code 0. G1 was lowered by 4 dB rather than by the whole 10 dB. That meets the noise row with a sixth of it in hand and keeps the margin at -46 dBm and 915 MHz, where the detector gives about a third of its 403 MHz tone (sens_46 bench: out2's smaller lobe 183 mV at ss and 145 mV at ff, against rising thresholds of 65 and 81 mV).
+
+The high-pass resistors had been shortened to raise the corners after the tail filters were added. The corners at ss are now 109.6 kHz for gain1 and 109.5 kHz for gain2 (gain_stability bench), against the 100 kHz that keeps the last pulse after a message short.
+
+The series output resistors of both stages were 1 um wide, which the kit cannot draw. They are now 1.41 um by 3.2 um, and the stability bench's twin resistor matches them. The MIM capacitors wider than 30 um a side (gain1's inputs, gain2's inputs, the tail filters and the slicer's reference decoupling) are split into equal squares of at most 30 um.
+
+The lifted reference adds the mismatch of a small current source to the slicer's offset. Over 30 mismatch samples at tt (scratch bench of gain2 and the slicer), the falling threshold less gain2's output offset was 30.2 mV on average with a sigma of 2.6 mV, which gives 7.8 mV at three sigma against the 8 mV budget. A lift source of four fingers with a quarter of the resistance cut the sigma only to 2.4 mV, because the slicer's pair and loads dominate, so the single device was kept.
+
+In a scratch deck run without ``ng_nomodcheck``, the slicer's 0.42 um output-stage NMOS fingers failed the model's parameter check at ss and -20 C (negative Dsub). Scratch decks must use the same ngspice options as signoff.
+
+The stretch row sensitivity_46 (-46 dBm at 915 MHz) passes on the schematic LNA at ss and ff but misses once the extracted LNA, bias and detector are simulated. The extracted LNA gives 20.5 to 22.9 mV of carrier at lna_out against 31 to 33 mV on the schematic, so out2's smaller lobe falls to the square of that ratio (sens_46 bench, extracted core, the tree committed as e97875c: 87 mV and no error at tt, 72 mV and 2 edge errors at ss, 74 mV and 16 edge errors at ff, against rising thresholds of 72, 65 and 81 mV). Raising G1 to recover it would cost the slicer noise margin at ff (2.47 mV against 3 mV), and the row gates nothing, so it is left as a listed miss.

@@ -98,7 +98,7 @@ The first chain was read as a designer reads it, with short scratch runs of its 
      - serious
      - The first carrier-filter resistor, 2 kohm into 4 pF, loaded the detector node and lna_out at the carrier, because the 4 pF is nearly a short there (99 ohm at 403 MHz). At tt, -40 dBm, 403 MHz and 4 uA a side the tone at det_out - rep_out was 22.6 mV pp, against 73 mV pp with 20 kohm into 0.4 pF.
      - The first resistor is raised well above the LNA's output impedance and chosen for loading and noise together, with the carrier kept 40 dB down at 400 MHz and the filter corner at most 4 MHz at ff.
-     - Own row on the detector's 700 kHz tone at -40 dBm, 403 MHz and the committed code, every corner. Trim bench.
+     - Own row ``detector_tone`` (700 kHz tone at -40 dBm, 403 MHz and the committed code, every corner). Trim bench.
    * - D2
      - serious
      - With an ideal sink in place of the legs, the tone peaked near 2 uA a side (23.7 mV pp at tt), while the eight codes spanned 4 to 9.25 uA, so the trim search could only find the range's lower edge.
@@ -118,12 +118,12 @@ The first chain was read as a designer reads it, with short scratch runs of its 
      - moderate
      - The LNA drew 2.51 mA at ff and 1.11 mA at ss, because its headers mirror a bias line that spreads by -31 and +45 percent, and the active current was judged at tt only.
      - The spread is narrowed where it is cheap. Own rows hold the LNA's current to its budget and the active current to 4 mA at every corner.
-     - Own rows on ``lna_ac.lna_ma`` and ``current.active_ma``, every corner.
+     - Own rows ``lna_current`` (``lna_ac.lna_ma``, at most 2 mA) and ``active_current_corners`` (``current.active_ma``, at most 4 mA), every corner.
    * - D6
      - serious
      - After an 8-cycle message at -40 dBm with no reset, out2 undershot by 92 to 246 mV and came to rest inside the hysteresis window centred on vcm_q, so the flag rose 1.7 to 1.9 us after the carrier stopped and stayed high at tt, ss and ff. The supply bench hid it by re-shorting the coupling capacitors after each burst.
-     - The slicer is high while out2 is above a 40 mV window that lies wholly above vcm_q, so the end transient gives one last pulse and leaves the flag low. A window below vcm_q was tried and fails, since the undershoot re-fires it. The supply bench arms the flag with a message, lets the chain settle with no reset, requires the flag low and only then applies the ripple.
-     - Own rows on ``message_end`` (messages at -40 and -46 dBm ending at several envelope phases, every corner). Rows ``supply_noise``, ``supply_noise_mismatch`` and ``supply_ripple_out2``.
+     - The slicer is high while out2 is above a 40 mV window that lies wholly above vcm_q, so the end transient gives one last pulse and leaves the flag low. A window below vcm_q would fail, since the undershoot re-fires it. The supply bench arms the flag with a message, lets the chain settle with no reset, requires the flag low and only then applies the ripple.
+     - Own rows ``message_end_low``, ``message_end_edges``, ``message_end_46_low`` and ``message_end_46_edges`` (messages at -40 and -46 dBm ending at three envelope phases, every corner). Rows ``supply_noise``, ``supply_noise_mismatch`` and ``supply_ripple_out2``.
    * - D7
      - serious for measurement
      - The settle measure returned 0 for a flat trace, so a dead bias (2.3e-14 A at ss under the planted start-up fault) passed bias_startup. Mutants of the measurement code passed every test: out2_mv from the larger lobe, out2_peak_mv from the upper lobe only, the first edge timed from the window start or checked over three windows, an arming check that accepted a fall before a rise.
@@ -131,6 +131,6 @@ The first chain was read as a designer reads it, with short scratch runs of its 
      - Rows ``bias_startup`` and ``lna_startup`` with the fault ``bias_startup_polarity``. ``tests/test_measure.py`` and ``tests/test_trim.py``.
    * - D8
      - serious for measurement
-     - The edge windows started at the envelope's minimum, where the chain's delay puts the flag's falls. At tt, 403 MHz and -50 dBm a flag with 18 clean edges counted one error, because a fall landed 8 ns before a boundary. The sens_46 miss at ss was the same artefact.
+     - The edge windows started at the envelope's minimum, where the chain's delay puts the flag's falls. At tt, 403 MHz and -50 dBm a flag with 18 clean edges counted one error, because a fall landed 8 ns before a boundary.
      - One fixed grid of exactly eight windows at the bench's period, phased from the median phase of the rising edges, with each boundary mid-way through the low interval.
      - ``tests/test_measure.py``: duty drifting from 47 to 53 percent and 30 percent duty give no error, and a missing pulse, a runt, a runt as the first edge and a stuck flag each count errors. A garbled raw file fails.
