@@ -104,48 +104,6 @@ for placed, name in zip(p_units, P_ORDER):
     wire_unit(placed, P_NETS[name], {"vbn": "vbn_p", "vbp": "vbp_p"}, "vdda")
 
 
-def hook(bar, layer, x, align="middle"):
-    """Run a terminal sideways on second metal to a strap at x and drop onto it."""
-    x0, y0, x1, y1 = bar
-    if layer == "m1":
-        end = x1 - 0.185 if x > x1 else x0 + 0.185
-        middle = kit.drop(top, bar, "m1", end, "m2", align)
-        y0, y1 = middle - 0.185, middle + 0.185
-        x0, x1 = end - 0.185, end + 0.185
-    kit.rect(top, "m2", min(x0, x - 0.2), y0, max(x1, x + 0.2), y1)
-    kit.via(top, "m2", "m3", x, (y0 + y1) / 2, 0.37, y1 - y0)
-
-
-def ring_bar(placed):
-    x0, y0, x1, _ = placed.ring()
-    return kit.body_bar(top, (x0 + 0.17, y0, x1 - 0.17, y0 + 0.17))
-
-
-def connect_small(placed):
-    """Bring a one-finger device's terminals out on second metal: source below, drain and gate above."""
-    source, drain = placed.strips()
-    above, below = placed.gate_pads()
-    ring = placed.ring()
-    ends = {}
-    for name, strip, y_end in (("s", source, ring[1] - 0.7), ("d", drain, ring[3] + 0.7)):
-        middle_x = (strip[0] + strip[2]) / 2
-        middle_y = (strip[1] + strip[3]) / 2
-        kit.cuts(top, "m1", "m2", (middle_x - 0.13, middle_y - 0.16, middle_x + 0.13, middle_y + 0.16))
-        kit.rect(top, "m2", middle_x - 0.13, min(middle_y, y_end) - 0.13, middle_x + 0.13, max(middle_y, y_end) + 0.13)
-        ends[name] = (middle_x - 0.13, y_end - 0.13, middle_x + 0.13, y_end + 0.13)
-    pad = above[0]
-    x_gate = source[0] - 0.45
-    for lone in below:
-        kit.rect(top, "m1", lone[0], lone[1] - 0.1, lone[2], lone[3])
-    kit.rect(top, "m1", x_gate - 0.16, pad[1], pad[2], pad[3])
-    kit.cuts(top, "m1", "m2", (x_gate - 0.16, pad[1], x_gate + 0.16, pad[1] + 0.32))
-    y_end = ring[3] + 1.4
-    kit.rect(top, "m2", x_gate - 0.13, pad[1], x_gate + 0.13, y_end + 0.13)
-    ends["g"] = (x_gate - 0.13, y_end - 0.13, x_gate + 0.13, y_end + 0.13)
-    ends["b"] = ring_bar(placed)
-    return ends
-
-
 # Enable, start-up and power-down switches, stacked beside their straps
 x_logic = n_units[-1].bbox()[2] + 6.0
 LOGIC_NETS = ["bias_en", "enb", "sense", "smid", "vbn", "vbp", "ibias_lna", "ibias_det", "ibias_g1", "ibias_g2",
@@ -166,19 +124,19 @@ y = 1.0
 for key, nets in logic:
     (_, cy0), _ = devices.cells[key].bounding_box()
     placed = devices.place(top, key, x_logic, y + 0.9 - cy0)
-    ends = connect_small(placed)
+    ends = kit.connect_small(top, placed)
     for name, net in nets.items():
-        hook(ends[name], "m1" if name == "b" else "m2", strap_x[net], "high")
+        kit.hook(top, ends[name], "m1" if name == "b" else "m2", strap_x[net], "high")
     y = placed.bbox()[3] + 2.6
 
 # Start-up sense device, wide enough for bars
 (_, cy0), _ = devices.cells[start_sense].bounding_box()
 placed = devices.place(top, start_sense, x_logic, y + 0.5 - cy0)
 ends = kit.connect_mos(top, placed)
-hook(ends["d"], "m2", strap_x["sense"])
-hook(ends["s"], "m2", strap_x["vssa"])
-hook(ends["g"], "m1", strap_x["vbn"], "low")
-hook(ends["b"], "m1", strap_x["vssa"], "high")
+kit.hook(top, ends["d"], "m2", strap_x["sense"])
+kit.hook(top, ends["s"], "m2", strap_x["vssa"])
+kit.hook(top, ends["g"], "m1", strap_x["vbn"], "low")
+kit.hook(top, ends["b"], "m1", strap_x["vssa"], "high")
 logic_top = placed.bbox()[3] + 1.0
 
 # Straps of the switches, down to the row's buses where they meet one
@@ -201,7 +159,7 @@ for key, high_net, low_net in ((degeneration, "ndeg", "vssa"), (cm_resistor, "nc
         kit.rect(top, "m2", x_resistor - 0.3, middle - 0.3, x + 0.3, middle + 0.3)
         kit.via(top, "m2", "m3", x, middle, 0.6, 0.6)
         stub(net, x, middle if pad is pads[-1] else 0.5)
-    hook(ring_bar(placed), "m1", x_resistor + 4.5 if low_net == "vssa" else x_resistor + 6.5, "high")
+    kit.hook(top, kit.ring_bar(top, placed), "m1", x_resistor + 4.5 if low_net == "vssa" else x_resistor + 6.5, "high")
     if low_net != "vssa":
         stub("vssa", x_resistor + 6.5, 0.5)
     x_resistor += 9.0

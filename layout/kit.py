@@ -278,3 +278,47 @@ def write(library, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
     print(f"wrote {path}", file=sys.stderr)
+
+
+def hook(cell, bar, layer, x, align="middle"):
+    """Run a device's bar sideways on second metal to a strap at x and drop onto it."""
+    x0, y0, x1, y1 = bar
+    if layer == "m1":
+        end = x1 - 0.185 if x > x1 else x0 + 0.185
+        middle = drop(cell, bar, "m1", end, "m2", align)
+        y0, y1 = middle - 0.185, middle + 0.185
+        x0, x1 = end - 0.185, end + 0.185
+    rect(cell, "m2", min(x0, x - 0.2), y0, max(x1, x + 0.2), y1)
+    via(cell, "m2", "m3", x, (y0 + y1) / 2, 0.37, y1 - y0)
+
+
+def ring_bar(cell, placed):
+    x0, y0, x1, _ = placed.ring()
+    return body_bar(cell, (x0 + 0.17, y0, x1 - 0.17, y0 + 0.17))
+
+
+def connect_small(cell, placed):
+    """Bring a one-finger device's terminals out on second metal: source below, drain and gate above."""
+    source, drain = placed.strips()
+    above, below = placed.gate_pads()
+    ring = placed.ring()
+    ends = {}
+    for name, strip, y_end in (("s", source, ring[1] - 0.7), ("d", drain, ring[3] + 0.7)):
+        middle_x = (strip[0] + strip[2]) / 2
+        middle_y = (strip[1] + strip[3]) / 2
+        box = (middle_x - 0.13, middle_y - 0.16, middle_x + 0.13, middle_y + 0.16)
+        cuts(cell, "m1", "m2", box)
+        rect(cell, "m2", middle_x - 0.13, min(middle_y, y_end) - 0.13, middle_x + 0.13, max(middle_y, y_end) + 0.13)
+        ends[name] = (middle_x - 0.13, y_end - 0.13, middle_x + 0.13, y_end + 0.13)
+    pad = above[0]
+    x_gate = source[0] - 0.45
+    for lone in below:
+        rect(cell, "m1", lone[0], lone[1] - 0.1, lone[2], lone[3])
+    rect(cell, "m1", x_gate - 0.16, pad[1], pad[2], pad[3])
+    box = (x_gate - 0.16, pad[1], x_gate + 0.16, pad[1] + 0.32)
+    cuts(cell, "m1", "m2", box)
+    y_end = ring[3] + 1.4
+    rect(cell, "m2", x_gate - 0.13, pad[1], x_gate + 0.13, y_end + 0.13)
+    ends["g"] = (x_gate - 0.13, y_end - 0.13, x_gate + 0.13, y_end + 0.13)
+    ends["b"] = ring_bar(cell, placed)
+    return ends

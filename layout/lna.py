@@ -46,26 +46,9 @@ def strap(x, y0, y1):
     return kit.rect(top, "m3", x - STRAP / 2, y0, x + STRAP / 2, y1)
 
 
-def hook(bar, layer, x, align="middle"):
-    """Run a device's bar sideways on second metal to a strap at x and drop onto it."""
-    x0, y0, x1, y1 = bar
-    if layer == "m1":
-        end = x1 - 0.185 if x > x1 else x0 + 0.185
-        middle = kit.drop(top, bar, "m1", end, "m2", align)
-        y0, y1 = middle - 0.185, middle + 0.185
-        x0, x1 = end - 0.185, end + 0.185
-    kit.rect(top, "m2", min(x0, x - 0.2), y0, max(x1, x + 0.2), y1)
-    kit.via(top, "m2", "m3", x, (y0 + y1) / 2, 0.37, y1 - y0)
-
-
 def resistor_pads(placed):
     pads = sorted(placed.shapes("m1"), key=lambda box: box[1])
     return pads[-1], pads[0]
-
-
-def ring_bar(placed):
-    x0, y0, x1, _ = placed.ring()
-    return kit.body_bar(top, (x0 + 0.17, y0, x1 - 0.17, y0 + 0.17))
 
 
 # Stage 1 column: amplifier pair, feedback resistor, header rows
@@ -107,7 +90,7 @@ kit.via(top, "m2", "m3", x_rf, (rf_pad[1] + rf_pad[3]) / 2, 0.6, 0.6)
 kit.via(top, "m1", "m2", 8.0, (out_pad[1] + out_pad[3]) / 2, 0.6, 0.6)
 kit.rect(top, "m2", 7.7, (out_pad[1] + out_pad[3]) / 2 - 0.3, x_stage1 + 0.3, (out_pad[1] + out_pad[3]) / 2 + 0.3)
 kit.via(top, "m2", "m3", x_stage1, (out_pad[1] + out_pad[3]) / 2, 0.6, 0.6)
-r1_body = ring_bar(r1)
+r1_body = kit.ring_bar(top, r1)
 kit.rect(top, "m1", x_vssa1 - 0.4, r1_body[1], r1_body[0] + 0.2, r1_body[3])
 kit.drop(top, (x_vssa1 - 0.4, r1_body[1], r1_body[0] + 0.2, r1_body[3]), "m1", x_vssa1, align="high")
 
@@ -135,18 +118,18 @@ for group, straps in ((("refn", "refp", "header_ref"), (x_vssa_ref, x_ref_in, x_
                       (("a2n", "a2p", "header2"), (x_vssa2, x_stage2, x_lna_out, x_rail2, x_vdda2, x_gate2))):
     n, p, h = group
     vssa, gate_in, out, rail, vdda, header_gate = straps
-    hook(terms[n]["b"], "m1", vssa, "high")
-    hook(terms[n]["s"], "m2", vssa)
-    hook(terms[n]["g"], "m1", gate_in, "low")
-    hook(terms[p]["g"], "m1", gate_in, "low")
-    hook(terms[n]["d"], "m2", out)
-    hook(terms[p]["d"], "m2", out)
-    hook(terms[p]["s"], "m2", rail)
-    hook(terms[p]["b"], "m1", rail, "high")
-    hook(terms[h]["d"], "m2", rail)
-    hook(terms[h]["s"], "m2", vdda)
-    hook(terms[h]["b"], "m1", vdda, "high")
-    hook(terms[h]["g"], "m1", header_gate, "low")
+    kit.hook(top, terms[n]["b"], "m1", vssa, "high")
+    kit.hook(top, terms[n]["s"], "m2", vssa)
+    kit.hook(top, terms[n]["g"], "m1", gate_in, "low")
+    kit.hook(top, terms[p]["g"], "m1", gate_in, "low")
+    kit.hook(top, terms[n]["d"], "m2", out)
+    kit.hook(top, terms[p]["d"], "m2", out)
+    kit.hook(top, terms[p]["s"], "m2", rail)
+    kit.hook(top, terms[p]["b"], "m1", rail, "high")
+    kit.hook(top, terms[h]["d"], "m2", rail)
+    kit.hook(top, terms[h]["s"], "m2", vdda)
+    kit.hook(top, terms[h]["b"], "m1", vdda, "high")
+    kit.hook(top, terms[h]["g"], "m1", header_gate, "low")
 column2_top = cells["header2"].bbox()[3]
 
 # Feedback resistors of stage 2 and the replica, beside their straps
@@ -166,35 +149,8 @@ for placed, high_net, low_net, vssa in ((r2, x_stage2, x_lna_out, x_vssa2), (rre
         kit.via(top, "m1", "m2", placed.x, middle, 0.5, 0.6)
         kit.rect(top, "m2", min(placed.x, x) - 0.3, middle - 0.3, max(placed.x, x) + 0.3, middle + 0.3)
         kit.via(top, "m2", "m3", x, middle, 0.6, 0.6)
-    body = ring_bar(placed)
-    hook(body, "m1", vssa, "high")
-
-
-def connect_small(placed):
-    """Bring a one-finger device's terminals out on second metal: source below, drain and gate above."""
-    source, drain = placed.strips()
-    above, below = placed.gate_pads()
-    ring = placed.ring()
-    ends = {}
-    for name, strip, y_end in (("s", source, ring[1] - 0.7), ("d", drain, ring[3] + 0.7)):
-        middle_x = (strip[0] + strip[2]) / 2
-        middle_y = (strip[1] + strip[3]) / 2
-        box = (middle_x - 0.13, middle_y - 0.16, middle_x + 0.13, middle_y + 0.16)
-        kit.cuts(top, "m1", "m2", box)
-        kit.rect(top, "m2", middle_x - 0.13, min(middle_y, y_end) - 0.13, middle_x + 0.13, max(middle_y, y_end) + 0.13)
-        ends[name] = (middle_x - 0.13, y_end - 0.13, middle_x + 0.13, y_end + 0.13)
-    pad = above[0]
-    x_gate = source[0] - 0.45
-    for lone in below:
-        kit.rect(top, "m1", lone[0], lone[1] - 0.1, lone[2], lone[3])
-    kit.rect(top, "m1", x_gate - 0.16, pad[1], pad[2], pad[3])
-    box = (x_gate - 0.16, pad[1], x_gate + 0.16, pad[1] + 0.32)
-    kit.cuts(top, "m1", "m2", box)
-    y_end = ring[3] + 1.4
-    kit.rect(top, "m2", x_gate - 0.13, pad[1], x_gate + 0.13, y_end + 0.13)
-    ends["g"] = (x_gate - 0.13, y_end - 0.13, x_gate + 0.13, y_end + 0.13)
-    ends["b"] = ring_bar(placed)
-    return ends
+    body = kit.ring_bar(top, placed)
+    kit.hook(top, body, "m1", vssa, "high")
 
 
 # Enable buffer, header switches and the bias mirror, stacked beside their straps
@@ -214,17 +170,17 @@ y = 1.0
 for key, nets in logic:
     size = devices.cells[key].bounding_box()
     placed = devices.place(top, key, x_logic, y + 0.9 - size[0][1])
-    ends = connect_small(placed)
+    ends = kit.connect_small(top, placed)
     for name, x in nets.items():
-        hook(ends[name], "m1" if name == "b" else "m2", x, "high")
+        kit.hook(top, ends[name], "m1" if name == "b" else "m2", x, "high")
     y = placed.bbox()[3] + 2.6
 size = devices.cells[mirror].bounding_box()
 placed = devices.place(top, mirror, x_logic, y + 0.5 - size[0][1])
 ends = kit.connect_mos(top, placed)
-hook(ends["s"], "m2", x_vdda3)
-hook(ends["b"], "m1", x_vdda3, "high")
-hook(ends["d"], "m2", x_ibias)
-hook(ends["g"], "m1", x_ibias, "low")
+kit.hook(top, ends["s"], "m2", x_vdda3)
+kit.hook(top, ends["b"], "m1", x_vdda3, "high")
+kit.hook(top, ends["d"], "m2", x_ibias)
+kit.hook(top, ends["g"], "m1", x_ibias, "low")
 column3_top = placed.bbox()[3]
 
 # Decoupling and coupling capacitors, in banks of units
