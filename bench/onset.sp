@@ -13,7 +13,7 @@ vflag_en flag_en_a 0 pwl(0 0 3u 0 3.001u {vdd})
 .control
 set num_threads=1
 save v(flag) v(xtop.out2) v(xtop.vcm_q)
-tran 2n 33u 0 80p
+tran 2n 33u 0 124p
 let flag = v(flag)
 let out2 = v(xtop.out2)
 let vcm_q = v(xtop.vcm_q)

@@ -2,6 +2,6 @@ Pocwake wake-up with a 403 MHz carrier at -40 dBm
 .param fc=403e6 pav_dbm=-40
 .include $ROOT/bench/wake.inc
 
-* 30 steps a carrier cycle
-.tran 1n 17.8u 0 80p
+* 20 steps a carrier cycle
+.tran 1n 17.8u 0 124p
 .end

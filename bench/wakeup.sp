@@ -17,7 +17,7 @@ xseq clk rst_n en bias_en rf_en cc_short flag_en vccd 0 seq_cosim
 .control
 set num_threads=1
 save v(flag) v(xtop.out2) v(xtop.vcm_q) v(bias_en) v(rf_en) v(cc_short) v(flag_en)
-tran 2n 32u 0 80p
+tran 2n 32u 0 124p
 let flag = v(flag)
 let out2 = v(xtop.out2)
 let vcm_q = v(xtop.vcm_q)

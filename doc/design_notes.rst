@@ -320,3 +320,8 @@ The lifted reference adds the mismatch of a small current source to the slicer's
 In a scratch deck run without ``ng_nomodcheck``, the slicer's 0.42 um output-stage NMOS fingers failed the model's parameter check at ss and -20 C (negative Dsub). Scratch decks must use the same ngspice options as signoff.
 
 The stretch row sensitivity_46 (-46 dBm at 915 MHz) passes on the schematic LNA at ss and ff but misses once the extracted LNA, bias and detector are simulated. The extracted LNA gives 20.5 to 22.9 mV of carrier at lna_out against 31 to 33 mV on the schematic, so out2's smaller lobe falls to the square of that ratio (sens_46 bench, extracted core, the tree committed as e97875c: 87 mV and no error at tt, 72 mV and 2 edge errors at ss, 74 mV and 16 edge errors at ff, against rising thresholds of 72, 65 and 81 mV). Raising G1 to recover it would cost the slicer noise margin at ff (2.47 mV against 3 mV), and the row gates nothing, so it is left as a listed miss.
+
+CI time on the drawn chain
+--------------------------
+
+With the LNA, detector and bias extracted, a chain transient took 1.3 to 1.5 ms a step against 0.80 ms on the schematic, and the clean-clone `.ci/run` of commit 8090b0f took 39 minutes on 8 cores, over the 30 minutes aimed at. Nine chain runs above 900 MHz at 30 steps a carrier cycle took about 700 s each. The wake, sensitivity, onset and wake-up benches now run at 20 steps a carrier cycle. Single runs of the same tree with the coarser step (`signoff sim`) changed the figures by at most 3 percent against that CI run: wake_403 at ss gave 436.3 against 436.8 mV at out2 and 90.3 against 90.8 mV at lna_out, wake_915 at ss 263.7 against 262.6 mV, wake_950 at tt 302.4 against 293.5 mV, sens_46 at ff 16 edge errors as before (74.7 against 75.4 mV), onset at ff 2.29 us as before, and wakeup at ss 14.29 against 14.23 to 15.61 us over the corners. A 950 MHz run fell from 704 to 443 s of CPU.
