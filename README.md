@@ -51,9 +51,9 @@ The figures below come from the whole `signoff run signoff/pocwake.toml` that `.
 | Detector model against transistors | at most 1.5 dB | no model yet | |
 | Sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 of 7744 checks, 0 of 56 outputs | RTL |
 | Sequencer slack at slow and fast corners, 5% derate | at least 0 | 19.0 ns setup, 0.10 ns hold, 0 route violations | routed sequencer |
-| Sensitivity at -46 dBm, 915 MHz (stretch) | 0 edge errors | 4 at ss, 16 at ff, 0 at tt, missed | extracted core |
+| Sensitivity at -46 dBm, 915 MHz (stretch) | 0 edge errors | 4 at ss, 16 at ff, 0 at tt, missed (10 at ss in the run of 2454677) | extracted core |
 
-The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt. Conversion against code at tt, ss and ff is in `doc/conversion.md`. In the same run lna_out carried 91.7 mV of carrier at 403 MHz and 43.9 mV at 950 MHz at tt, and the smaller lobe at out2 was 502 and 293 mV (wake benches). The least lobe at any corner was 237 mV (950 MHz, ff), against a rising threshold of at most 81 mV above vcm_q. The extracted LNA gives about 3 dB less gain at 950 MHz than its schematic, which is why sensitivity_46 misses at ss and ff. A 950 MHz chain run took 704 s of CPU at 1.38 ms a step, and the whole `.ci/run` 39 minutes on 8 cores. That is over the 30 minutes aimed at, because nine chain runs above 900 MHz at 30 steps a carrier cycle take about 700 s each.
+The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt. Conversion against code at tt, ss and ff is in `doc/conversion.md`. In the same run lna_out carried 91.7 mV of carrier at 403 MHz and 43.9 mV at 950 MHz at tt, and the smaller lobe at out2 was 502 and 293 mV (wake benches). The least lobe at any corner was 237 mV (950 MHz, ff), against a rising threshold of at most 81 mV above vcm_q. The extracted LNA gives about 3 dB less gain at 950 MHz than its schematic, which is why sensitivity_46 misses at ss and ff. In that run a 950 MHz chain run took 704 s of CPU at 1.38 ms a step, and the whole `.ci/run` took 39 minutes on 8 cores. The chain transients now run at 20 steps a carrier cycle, which moved single figures by at most 3 percent (`doc/design_notes.rst`). The clean-clone `.ci/run` of commit 2454677 then took 29 minutes on 8 cores and ended SIGNOFF OPEN, with model_agreement as its only open row. In that run sensitivity_46 gave 0, 10 and 16 edge errors at tt, ss and ff.
 
 Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). Every row met there.
 
