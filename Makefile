@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps tables trim conversion test signoff check chain results crossings clean
+.PHONY: all build deps tables trim conversion test signoff check chain results crossings clean model model-sweep
 
 all: build
 
@@ -14,7 +14,7 @@ deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # Everything that the benches read, from source
-build: deps seq-vvp layout
+build: deps seq-vvp layout model
 	$(PYTHON) -m pocwake.tables --build build/tables --out build/tables.md
 
 # Layout
@@ -35,6 +35,21 @@ build/extracted/%.merged.spice: build/layout/%.gds ip/%.spice layout/merge.py
 # Pictures of the drawn blocks, committed as doc/layout_CELL.png
 layout-png: layout
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/png.py build/layout/$$cell.gds doc/layout_$$cell.png; done
+
+# Verilog-A model of the chain, compiled for ngspice
+model: build/model/pocwake.osdi
+
+build/model/pocwake.osdi: model/pocwake.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Conversion and sensitivity of the model at tt, ss and ff, from fits made by the model_law bench
+model-sweep: build
+	signoff sim signoff/pocwake.toml model_law --corner tt,ss,ff --out build/model_sweep/fit -j 3
+	$(PYTHON) -m pocwake.model sweep --jobs 6 \
+	  --fit tt=build/model_sweep/fit/spec/model_law/tt/fit.json \
+	  --fit ss=build/model_sweep/fit/spec/model_law/ss/fit.json \
+	  --fit ff=build/model_sweep/fit/spec/model_law/ff/fit.json
 
 # Device tables cited by the circuits
 tables: deps
@@ -75,6 +90,13 @@ chain: build
 crossings: build
 	$(PYTHON) -m pocwake.crossings
 
+# Sensitivity on the transistors at 403 and 915 MHz, tt, ss and ff, outside CI
+# The page waits for make model-sweep, whose figures it prints beside these.
+.PHONY: sensitivity
+sensitivity: build
+	$(PYTHON) -m pocwake.sensitivity --jobs 3
+	$(PYTHON) -m pocwake.sensitivity --render
+
 # Results table of the last whole signoff run, for the docs
 results:
 	test -f build/signoff/pocwake/spec/table.md
@@ -85,3 +107,11 @@ results:
 
 clean:
 	rm -rf build
+
+# Datasheet tables and plots from a whole signoff run, named by DATASHEET_LABEL or else by its inputs
+DATASHEET_RUN ?= build/signoff/pocwake
+DATASHEET_LABEL ?=
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m pocwake.plots $(DATASHEET_RUN) $(if $(DATASHEET_LABEL),--label "$(DATASHEET_LABEL)")
+	$(PYTHON) -m pocwake.datasheet $(DATASHEET_RUN) $(if $(DATASHEET_LABEL),--label "$(DATASHEET_LABEL)")

@@ -1,13 +1,10 @@
 Pocwake LNA gain, match and output impedance
-.include $ROOT/bench/trim_code.inc
+.include $ROOT/bench/lna_harness.inc
 
-* Supplies through board resistance, the LNA on its own
+* The LNA on its own supply, so that its current can be read
 vsupl supl 0 {vdd}
 rsupl supl vdda_lna 1
-vsupa supa 0 {vdd}
-rsupa supa vdda 1
-vsupd supd 0 {vdd}
-rsupd supd vccd 1
+xdut rf_in lna_out lna_ref ibias_lna rf_en vdda_lna 0 lna
 
 * RF from 50 ohm through the off-chip DC block and the pad
 vrf rf_s 0 dc 0 ac 1
@@ -25,16 +22,6 @@ ctest_in test_in rf_in 1a
 vtest_out test_out 0 dc 0 ac 0
 ctest_out test_out xdut.stage1_out 1a
 ctest_rail xdut.rail1 0 1a
-
-* Enables through kit buffers
-venable enable_a 0 {vdd}
-xbuf_bias enable_a 0 0 vccd vccd bias_en sky130_fd_sc_hd__buf_2
-xbuf_rf enable_a 0 0 vccd vccd rf_en sky130_fd_sc_hd__buf_2
-
-* Bias, LNA and its detector load
-xbias bias_en ibias_lna ibias_det ibias_g1 ibias_g2 ibias_slc vcm_q vdda 0 bias
-xdut rf_in lna_out lna_ref ibias_lna rf_en vdda_lna 0 lna
-xdet lna_out lna_ref det_out rep_out trim2 trim1 trim0 ibias_det rf_en vdda 0 detector
 
 .control
 set num_threads=1

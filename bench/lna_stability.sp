@@ -1,11 +1,5 @@
 Pocwake LNA two-port stability
-.include $ROOT/bench/trim_code.inc
-
-* Supplies through board resistance
-vsupa supa 0 {vdd}
-rsupa supa vdda 1
-vsupd supd 0 {vdd}
-rsupd supd vccd 1
+.include $ROOT/bench/lna_harness.inc
 
 * Port 1 through the off-chip DC block and the pad
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
@@ -16,15 +10,8 @@ cpad rf_in 0 300f
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 cblock2 lna_out port2 100p
 
-* Enables through kit buffers
-venable enable_a 0 {vdd}
-xbuf_bias enable_a 0 0 vccd vccd bias_en sky130_fd_sc_hd__buf_2
-xbuf_rf enable_a 0 0 vccd vccd rf_en sky130_fd_sc_hd__buf_2
-
-* Bias, LNA and its detector load
-xbias bias_en ibias_lna ibias_det ibias_g1 ibias_g2 ibias_slc vcm_q vdda 0 bias
+* LNA on the shared supply
 xdut rf_in lna_out lna_ref ibias_lna rf_en vdda 0 lna
-xdet lna_out lna_ref det_out rep_out trim2 trim1 trim0 ibias_det rf_en vdda 0 detector
 
 .control
 set num_threads=1

@@ -1,19 +1,19 @@
 * Sequencer co-simulation
 
-.subckt seq_cosim clk rst_n en bias_en rf_en cc_short flag_en vccd vssd
+.subckt seq_cosim clk rst_b en bias_en rf_en cc_short flag_en vccd vssd
 
 * Input cells
 xclk_in clk vssd vssd vccd vccd clk_buf sky130_fd_sc_hd__buf_2
-xrst_n_in rst_n vssd vssd vccd vccd rst_n_buf sky130_fd_sc_hd__buf_2
+xrst_b_in rst_b vssd vssd vccd vccd rst_b_buf sky130_fd_sc_hd__buf_2
 xen_in en vssd vssd vccd vccd en_buf sky130_fd_sc_hd__buf_2
 
 * Sample the inputs at half the supply
 * A single threshold keeps X off the clock, since 0 to X counts as a posedge in Verilog.
-asample [%vd(clk_buf vssd) %vd(rst_n_buf vssd) %vd(en_buf vssd)] [clk_d rst_n_d en_d] seq_sample
+asample [%vd(clk_buf vssd) %vd(rst_b_buf vssd) %vd(en_buf vssd)] [clk_d rst_b_d en_d] seq_sample
 .model seq_sample adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * RTL in Icarus
-asequencer [clk_d rst_n_d en_d] [bias_en_d rf_en_d cc_short_d flag_en_d] seq_rtl
+asequencer [clk_d rst_b_d en_d] [bias_en_d rf_en_d cc_short_d flag_en_d] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/pocwake_seq.vvp"] delay=300p
 
 * Drive the output cells

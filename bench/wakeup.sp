@@ -8,11 +8,11 @@ Pocwake enable to first flag edge with the sequencer acting
 * (timestep too small at tt and ff).
 vclk clk_s 0 pulse(0 {vdd} 0.5013u 1n 1n 0.499u 1u)
 rclk clk_s clk 50
-vrst_n rst_n_s 0 pwl(0 0 0.2u 0 0.201u {vdd})
-rrst_n rst_n_s rst_n 50
+vrst_b rst_b_s 0 pwl(0 0 0.2u 0 0.201u {vdd})
+rrst_b rst_b_s rst_b 50
 ven en_s 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_s en 50
-xseq clk rst_n en bias_en rf_en cc_short flag_en vccd 0 seq_cosim
+xseq clk rst_b en bias_en rf_en cc_short flag_en vccd 0 seq_cosim
 
 .control
 set num_threads=1

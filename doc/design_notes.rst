@@ -39,7 +39,7 @@ Sequencer
 
 Icarus 13 rejects the ``inside`` operator, so the state decode uses equality comparisons.
 
-The reset test first reported every output unknown. It set rst_n low in a declaration, which gives Icarus no event at time zero, so the asynchronous clear never fired. The testbench now starts its inputs unknown, as during a supply ramp, and applies their levels at 1 ns.
+The reset test first reported every output unknown. It set rst_b low in a declaration, which gives Icarus no event at time zero, so the asynchronous clear never fired. The testbench now starts its inputs unknown, as during a supply ramp, and applies their levels at 1 ns.
 
 A duration of three cycles in BIAS passed the first cocotb bench, which read the durations from the RTL's own parameters. The bench now holds the durations of the sequencer table itself and checks the parameters against them.
 
@@ -325,3 +325,132 @@ CI time on the drawn chain
 --------------------------
 
 With the LNA, detector and bias extracted, a chain transient took 1.3 to 1.5 ms a step against 0.80 ms on the schematic, and the clean-clone `.ci/run` of commit 8090b0f took 39 minutes on 8 cores, over the 30 minutes aimed at. Nine chain runs above 900 MHz at 30 steps a carrier cycle took about 700 s each. The wake, sensitivity, onset and wake-up benches now run at 20 steps a carrier cycle. Single runs of the same tree with the coarser step (`signoff sim`) changed the figures by at most 3 percent against that CI run: wake_403 at ss gave 436.3 against 436.8 mV at out2 and 90.3 against 90.8 mV at lna_out, wake_915 at ss 263.7 against 262.6 mV, wake_950 at tt 302.4 against 293.5 mV, sens_46 at ff 16 edge errors as before (74.7 against 75.4 mV), onset at ff 2.29 us as before, and wakeup at ss 14.29 against 14.23 to 15.61 us over the corners. A 950 MHz run fell from 704 to 443 s of CPU.
+
+Chain model
+-----------
+
+The model (``model/pocwake.va``) has one module a block. Its parameters come from seven block decks that the
+model and model_law benches run at the corner (``pocwake/model.py``): the detector's passives and its diode device
+alone, the chain's operating point and small-signal LNA gain, input admittance and coupling at 403, 915 and
+950 MHz, a 0.3 us CW run at -30 dBm for the LNA's compression, the gain stages' response and input admittance, the
+same stages overdriven, and the slicer on a slow ramp. The comparison then runs the transistor chain and the model
+at -50, -45, -40, -35 and -30 dBm at 403 MHz and takes the worst ratio of the 700 kHz tones at rep_out - det_out.
+All figures below are from ``signoff sim signoff/pocwake.toml model --corner tt`` on the uncommitted tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model
+     - detector_error_db at tt
+   * - 1
+     - LNA with one pole, detector as an EKV diode, gain1's input as a capacitance
+     - 1.30 dB. The model's tone was 0.2 to 1.3 dB low from -45 to -35 dBm, while its mean detector shift
+       agreed within 2 percent.
+   * - 2
+     - LNA with two equal poles and, where its input is inductive, an inductor in place of a negative capacitance
+     - 1.27 dB
+   * - 3
+     - gain1's input conductance at 700 kHz added, high-passed at 10 kHz
+     - 0.81 dB, the model 0.8 dB low at -40 dBm
+   * - 4
+     - that conductance limited to gain1's linear input range
+     - 0.91 dB, the model 0.9 dB low at -35 dBm
+
+The first LNA model had one pole. At ss the gain falls from 27.5 at 403 MHz to 11.3 at 915 MHz, faster than one
+pole allows, and the fit refused it. Two equal poles, one for each stage, fit every corner. At ss the LNA's input
+susceptance at 403 MHz is -0.31 pF's worth, which cancelled the 300 fF pad, and the model's transient failed
+with a time step too small at -28 dBm. The negative susceptance is now an inductor.
+
+The EKV diode's exponent was clamped at 80 with min(), which froze the derivative and stopped Newton's method at
+large swings. The soft-plus now returns its argument above 35, where the two agree to double precision.
+
+The detector's mean shift agreed, so the missing tone lay in the baseband path. gain1's input admittance at
+700 kHz, read from the gain deck, is 5.9 pF in parallel with -4.3 uS at tt, because the feedback bootstraps the
+input capacitors. The negative conductance lifts the tone by about 0.5 dB through the pole that the detector's
+31 kohm output makes with that capacitance, near 700 kHz. The model applies the conductance above 10 kHz only,
+since at DC it would draw 2 uA from the detector node.
+
+With the conductance unlimited, the model's out2 stuck high for 6 us at -20 dBm at ss (``make model-sweep``),
+because 0.5 V of detector shift drove -2 uA into the detector node through it. The conductance now acts only over
+gain1's linear input range, the smaller swing over the gain, since the bootstrap ends once out1 clips.
+
+The gain stages' band-pass fit covers a third of the low corner up to 1.2 times the high corner. Above it the
+capacitive-feedback stages fall more slowly than one pole (gain1 still gives 3.0 at 10 MHz at tt), which the model
+leaves out because the envelope and its second harmonic lie below 1.5 MHz.
+
+square_law_range (stretch) is 24 dB at tt and 22 dB at ss and ff (model_law). The output is taken as 10 log10
+of the tone, since a square law makes the tone proportional to power, together with the pair's noise from .noise
+(37 uV rms at tt from 100 kHz to 2 MHz). The noise sets the low end near -64 dBm and the diode's and LNA's
+compression the high end near -40 dBm. The diode enters compression at an amplitude near n Ut, about 35 mV, and
+the LNA's 29 dB puts that at -45 dBm at the diode node, so 35 dB would need the pair's noise 11 dB lower. The row
+is left as a listed miss.
+
+Trim bench on the chain harness
+-------------------------------
+
+The trim search now simulates the chain harness of the benches (``bench/chain_harness.inc``, which ``bench/chain.inc`` includes with the committed code) instead of its own harness of the LNA, detector, bias and gain1 with gain2's input capacitance as the load. Its figures at tt moved (``signoff sim signoff/pocwake.toml trim --corner tt``, uncommitted tree on 0ec3da0, against the CI run of 2454677). The carrier at lna_out fell by 5.6 percent at 403 MHz and 8.8 percent at 950 MHz, and the conversion by 5.7 and 14 percent (code 2: 19.42 to 18.31 mV and 6.16 to 5.30 mV). The carrier loss from lna_out to the diode node stayed within 0.2 percent, the pair noise rose by 1.2 to 1.5 percent, and the chosen code stayed 2 (5.301 against 5.288 mV at 950 MHz for code 3). The old harness lacked the top's estimated wire loads. A scratch rerun of its code 2, 950 MHz deck with the top's ``cw_`` capacitors added gave 43.94 mV at lna_out against 48.15 mV without them, which is the chain's own figure (wake_950 at tt, 43.9 mV). Code 2 at 403 MHz now gives 18.31 mV, as the chain's detector_tone bench does (18.32 mV at tt in the CI run of 2454677).
+
+The trim run at tt took 18.5 minutes at 2 jobs against about 8 before, because every run now holds gain2 and the slicer. The bench now runs 4 jobs at once, since it runs at tt alone.
+
+ngspice's ``.noise`` refuses an input source without an AC value ("doAnalyses: ac input not found") and then leaves ``onoise_total`` undefined. The chain harness drives rf_in from a B source, so the trim's noise decks set an AC magnitude on vsupa before the analysis. The output noise, the only figure read, does not depend on the choice.
+
+Sensitivity on the transistors
+------------------------------
+
+``make sensitivity`` ran the wake bench at 403 and 915 MHz at tt, ss and ff on the uncommitted tree based on
+0ec3da0 (build/sensitivity/results.csv). The extracted LNA, detector pair and bias were simulated, with the gain
+stages and the slicer from their schematics. At 915 MHz the flag misses at -46 dBm at ss (10 edge errors, smaller
+lobe of out2 72.7 mV) and ff (16 edge errors, 74.7 mV), as in the CI run of 2454677, and passes at -44 dBm (99.6
+and 108.1 mV). At tt it passes at -46 dBm (80.2 mV) and misses at -48 dBm (58.0 mV). At 403 MHz the sensitivity is
+about 4 to 8 dB better than at 915 MHz, because lna_out carries about twice the carrier there (45 mV against 23 mV
+at -46 dBm, tt).
+
+The lobe that passes or misses depends on the corner. At 403 MHz, ss passes at -52 dBm with a lobe of 78.2 mV,
+while tt misses at -52 dBm with 79.4 mV (4 edge errors). The slicer's rising threshold is lower at ss, so equal
+lobes give different results. The lobe alone does not predict a miss, and the model's sensitivity should be read
+against each corner's own threshold.
+
+ff is the worst corner at 403 MHz. Its lobe at -46 dBm is 189 mV, against 307 mV at tt and 304 mV at ss, although
+lna_out is only 17 percent lower (37.6 mV against 45.3 mV). The loss is in the detector and the gain stages at
+85 C rather than in the LNA.
+
+Power set by ``signoff sim --at``
+---------------------------------
+
+``signoff sim ... --at pav_dbm=P`` refuses a deck that never uses ``{pav_dbm}`` itself, even when an include uses
+the parameter (bench/chain.inc). Each of bench/wake_403.sp and bench/wake_915.sp now prints the power that it ran at
+(``.meas tran carrier_dbm param={pav_dbm}``), and the search holds every run to the power that it asked for.
+
+``signoff sim`` exits with 1 when a row misses at the set power. The first search took every miss as a failed run.
+The search now accepts an exit of 1 only when the output shows a row that missed with a figure, and it still
+requires every figure in the run's post.log.
+
+Sequencer leakage at the power-down corner
+------------------------------------------
+
+The flow took leakage at its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners, so seq_flow.leakage_nw
+(467 nW, slow) was not taken at the analog blocks' power-down corner (ff, 1.98 V, 85 C). A fast_hot corner
+(sky130_fd_sc_hd__ff_100C_1v95, the kit's nearest library) was added to flow/config.mk. The flow then gives
+871 nW at fast_hot, about 0.45 uA from vccd, which is nine times the analog blocks' 0.048 uA (current bench, ff,
+CI run of 2454677). The timing figures did not move (setup 19.01 ns, hold 0.10 ns, 0 route violations). The own
+row sequencer_leakage_fast_hot prints it.
+
+The flow's fast corner reports 30.4 nW, while OpenSTA alone on the same final netlist with only the
+ff_n40C_1v95 library reports 0.66 nW. The slow corner agrees (467 nW both ways), and so does fast_hot within
+3 percent (871 and 898 nW). The cause was not found. It does not change the worst figure.
+
+Shared sizing rules
+-------------------
+
+The circuits in ``ip/`` follow these rules, so a device's own comment gives only the table row or the figure that sized it.
+
+- Every inverter and logic gate in the bias, detector, gain stages and slicer has its p device 0.25 um long, because pfet_01v8 at 0.15 um leaks about 50 nA/um at ff and 85 C. The LNA's enable buffer and header pass gate still use 0.15 um.
+- A minimum inverter is a 0.42 um nfet_01v8 and a 0.84 um pfet_01v8. Its delays come from the inverter delay table in ``doc/tables.md``. A NAND2 has 0.84 um n devices, so that its stack pulls down like a minimum inverter, and the flag gate's NAND3 has 1.26 um n devices.
+- The coupling-short and bypass gates of the gain stages are minimum transmission gates, which keeps the charge kicked into the high-impedance inputs small.
+- The bias mirror input of gain1, gain2 and the slicer is 4 um at L 1 (5 uA at gm/ID 10), and its gate line is held to vdda by 0.8 pF of MIM against supply steps.
+- Matched devices (the halves of a pair or mirror, the replica's legs) are identical and are listed together under one comment.
+- gain1, gain2, the slicer and the top carry estimated wire loads (the ``cw_`` capacitors), 2 to 10 fF inside a block, 15 to 20 fF on the signal nets between blocks, 30 fF on each bias line and 60 fF on vcm_q. The drawn lna, detector and bias carry none, because their extraction holds the wiring.
+- Poly resistors are res_high_po at a width that the kit draws (0.35, 0.69, 1.41, 2.85 or 5.73 um). A resistor of a megaohm or more is split in four, so that its distributed capacitance to the substrate is modelled.
+- No MIM capacitor is wider than 30 um on a side, so larger values are split into equal squares.
+- The series output resistor of each gain stage (about 1 kohm) is where the stability testbench breaks the loop, and it is negligible against the stage's output resistance.

@@ -40,7 +40,7 @@ The plan was read against the requirements by reviewers who had no part in it. T
    * - R6
      - moderate
      - With the clock stopped, en falling never reaches the state machine through its synchroniser, so the chain stays on and the flag follows the carrier.
-     - en low clears the state machine and its outputs asynchronously, like rst_n. Only the rising edge of en is synchronised.
+     - en low clears the state machine and its outputs asynchronously, like rst_b. Only the rising edge of en is synchronised.
      - Rows ``sequencer_bench`` (cases that stop the clock in each state) and ``sequencer_reset``.
    * - R7
      - moderate

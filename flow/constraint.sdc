@@ -10,14 +10,14 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 # Ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
-set_input_delay 0.0 -clock clk [get_ports {en rst_n}]
+set_input_delay 0.0 -clock clk [get_ports {en rst_b}]
 set_output_delay $io_budget -clock clk [all_outputs]
 
-# en and rst_n come from outside with no relation to clk. Both clear the
+# en and rst_b come from outside with no relation to clk. Both clear the
 # registers asynchronously, and en also feeds its two-stage synchroniser, so
 # bound them to 20 ns instead of a clock period and drop their hold checks.
-set_max_delay 20.0 -ignore_clock_latency -from [get_ports {en rst_n}]
-set_false_path -hold -from [get_ports {en rst_n}]
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports {en rst_b}]
+set_false_path -hold -from [get_ports {en rst_b}]
 
 # Derate every corner by 5%
 set_timing_derate -early 0.95

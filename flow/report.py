@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 PERIOD_NS = 1000.0
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "fast_hot")
+DERATE = {"early": 0.95, "late": 1.05}
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
@@ -100,6 +101,21 @@ def leakage_nw(report, corners=CORNERS):
     return found
 
 
+def derate(sdc):
+    """Early and late timing derates that the final constraints set on every corner."""
+    found = {}
+    for side, value in re.findall(rf"(?m)^set_timing_derate -(early|late) ({NUMBER})\s*$", sdc):
+        if side in found:
+            raise ReportError(f"the final constraints set the {side} derate twice")
+        found[side] = float(value)
+    for side, wanted in DERATE.items():
+        if side not in found:
+            raise ReportError(f"the final constraints set no {side} derate on every corner")
+        if abs(found[side] - wanted) > 1e-6:
+            raise ReportError(f"the {side} derate is {found[side]:g}, not {wanted:g}")
+    return found
+
+
 def route_violations(route_log, drc_report):
     """Violations left by the detailed router, counted in its log and its DRC report, and by its antenna check."""
     counts = re.findall(r"(?m)^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", route_log)
@@ -121,7 +137,9 @@ def read(path):
 def main(work):
     reports = work / "reports/sky130hd/pocwake_seq/base"
     logs = work / "logs/sky130hd/pocwake_seq/base"
+    results = work / "results/sky130hd/pocwake_seq/base"
     try:
+        derates = derate(read(results / "6_final.sdc"))
         final = read(reports / "6_finish.rpt")
         setup, hold = timing(final, read(logs / "2_1_floorplan.log"))
         leakage = leakage_nw(final)
@@ -129,9 +147,10 @@ def main(work):
     except ReportError as error:
         sys.exit(f"cannot read the flow's reports: {error}")
 
-    # Print each corner, then the figures
+    # Print the figures
+    print(f"derate: early {derates['early']:g} and late {derates['late']:g} on {', '.join(leakage)}")
     for corner, value in leakage.items():
-        print(f"leakage at the {corner} corner: {value:.1f} nW")
+        print(f"leakage_{corner}_nw = {value:.1f}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {violations}")

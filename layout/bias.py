@@ -106,17 +106,17 @@ for placed, name in zip(p_units, P_ORDER):
 
 # Enable, start-up and power-down switches, stacked beside their straps
 x_logic = n_units[-1].bbox()[2] + 6.0
-LOGIC_NETS = ["bias_en", "enb", "sense", "smid", "vbn", "vbp", "ibias_lna", "ibias_det", "ibias_g1", "ibias_g2",
+LOGIC_NETS = ["bias_en", "bias_en_b", "sense", "smid", "vbn", "vbp", "ibias_lna", "ibias_det", "ibias_g1", "ibias_g2",
               "ibias_slc", "vdda", "vssa"]
 strap_x = {net: x_logic + 5.0 + PITCH * index for index, net in enumerate(LOGIC_NETS)}
 logic = (
-    (small_n, {"g": "bias_en", "d": "enb", "s": "vssa", "b": "vssa"}),
-    (enable_p, {"g": "bias_en", "d": "enb", "s": "vdda", "b": "vdda"}),
-    (small_n, {"g": "enb", "d": "sense", "s": "vssa", "b": "vssa"}),
-    (start_pullup, {"g": "enb", "d": "sense", "s": "smid", "b": "vdda"}),
-    (start_pullup, {"g": "enb", "d": "smid", "s": "vdda", "b": "vdda"}),
+    (small_n, {"g": "bias_en", "d": "bias_en_b", "s": "vssa", "b": "vssa"}),
+    (enable_p, {"g": "bias_en", "d": "bias_en_b", "s": "vdda", "b": "vdda"}),
+    (small_n, {"g": "bias_en_b", "d": "sense", "s": "vssa", "b": "vssa"}),
+    (start_pullup, {"g": "bias_en_b", "d": "sense", "s": "smid", "b": "vdda"}),
+    (start_pullup, {"g": "bias_en_b", "d": "smid", "s": "vdda", "b": "vdda"}),
     (start_kick, {"g": "sense", "d": "vbp", "s": "vssa", "b": "vssa"}),
-    (small_n, {"g": "enb", "d": "vbn", "s": "vssa", "b": "vssa"}),
+    (small_n, {"g": "bias_en_b", "d": "vbn", "s": "vssa", "b": "vssa"}),
     (small_p, {"g": "bias_en", "d": "vbp", "s": "vdda", "b": "vdda"}),
 ) + tuple((small_p, {"g": "bias_en", "d": line, "s": "vdda", "b": "vdda"})
           for line in ("ibias_lna", "ibias_det", "ibias_g1", "ibias_g2", "ibias_slc"))

@@ -63,7 +63,7 @@ def via12(x, y, width=0.26, height=0.32):
 
 # Rows, channel and rails
 TRACKS = ["ndet", "nrep", "dl0", "rl0", "dl1", "rl1", "dl2", "rl2", "ibias_det",
-          "trim0b", "trim1b", "trim2b", "trim0", "trim1", "trim2", "rf_en"]
+          "trim0_b", "trim1_b", "trim2_b", "trim0", "trim1", "trim2", "rf_en"]
 Y_VSSA = 2.1
 Y_NMOS = 7.2
 Y_TRACK0 = 12.2
@@ -168,7 +168,7 @@ for index, net in enumerate(ROW):
         bit = net[-1]
         side = 1 if x < 0 else -1
         node, leg = ("ndet", f"dl{bit}") if x < 0 else ("nrep", f"rl{bit}")
-        small(place(switch, x, Y_PMOS, mirror=side < 0), f"trim{bit}b", node, leg, upward=False, side=side)
+        small(place(switch, x, Y_PMOS, mirror=side < 0), f"trim{bit}_b", node, leg, upward=False, side=side)
         if gate_segments[-1]:
             gate_segments.append([])
         continue
@@ -203,8 +203,8 @@ placed = place(hold, x_logic, Y_PMOS)
 small(placed, "rf_en", "ibias_det", "vdda", upward=False)
 for bit in range(3):
     x = x_logic + 3.4 * (bit + 1)
-    small(place(inverter_p, x, Y_PMOS), f"trim{bit}", f"trim{bit}b", "vdda", upward=False)
-    small(place(inverter_n, x, Y_NMOS), f"trim{bit}", f"trim{bit}b", "vssa", upward=True)
+    small(place(inverter_p, x, Y_PMOS), f"trim{bit}", f"trim{bit}_b", "vdda", upward=False)
+    small(place(inverter_n, x, Y_NMOS), f"trim{bit}", f"trim{bit}_b", "vssa", upward=True)
 x_end = x_logic + 3.4 * 3 + 1.5
 kit.rect(top, "nwell", row_left - 2.5, Y_PMOS - 1.8, x_end + 0.8, Y_PMOS + 1.8)
 

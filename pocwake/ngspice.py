@@ -35,7 +35,7 @@ def run(deck, folder, name="run", minutes=30):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", ROOT=str(ROOT))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=minutes * 60)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
@@ -44,14 +44,3 @@ def run(deck, folder, name="run", minutes=30):
         raise SimulationError(f"ngspice failed on {path}: {line.strip()}")
     return text
 
-
-def read_table(path):
-    """Columns of a wrdata file as lists of floats, with the sweep column repeated before each vector dropped."""
-    rows = [[float(word) for word in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
-    if not rows:
-        raise SimulationError(f"{path} holds no data")
-    width = len(rows[0])
-    if any(len(row) != width for row in rows):
-        raise SimulationError(f"{path} has ragged rows")
-    columns = list(zip(*rows))
-    return [list(columns[0])] + [list(columns[index]) for index in range(1, width, 2)]

@@ -4,7 +4,7 @@ import argparse
 import math
 from pathlib import Path
 
-from . import ngspice
+from . import measure, ngspice
 
 DEVICES = {
     "nfet_01v8": ("n", [0.15, 0.5, 1.0, 2.0]),
@@ -53,8 +53,8 @@ def sweep(corner, folder):
     ngspice.run(gmid_deck(corner), folder, f"gmid_{corner}")
     curves = {}
     for kind, file in (("n", "nmos.txt"), ("p", "pmos.txt")):
-        columns = ngspice.read_table(Path(folder) / file)
-        sweep_volts, columns = columns[0], columns[1:]
+        count = 5 * sum(len(lengths) for device_kind, lengths in DEVICES.values() if device_kind == kind)
+        sweep_volts, columns = measure.read_wrdata(Path(folder) / file, count)
         for device, (device_kind, lengths) in DEVICES.items():
             if device_kind != kind:
                 continue

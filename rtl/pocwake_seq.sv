@@ -9,7 +9,7 @@ module pocwake_seq #(
     parameter int SETTLE_CYCLES = 3
 ) (
     input  logic clk,
-    input  logic rst_n,
+    input  logic rst_b,
     input  logic en,
     output logic bias_en,
     output logic rf_en,
@@ -30,20 +30,20 @@ module pocwake_seq #(
         : ((RF_CYCLES > SETTLE_CYCLES) ? RF_CYCLES : SETTLE_CYCLES);
     localparam int COUNT_BITS = (LONGEST > 1) ? $clog2(LONGEST) : 1;
 
-    logic clear_n;
+    logic clear_b;
     logic en_meta, en_sync;
     state_t state, state_next;
     logic [COUNT_BITS-1:0] count, count_next;
 
-    // Clear everything while rst_n or en is low. No clock is needed, so the
+    // Clear everything while rst_b or en is low. No clock is needed, so the
     // chain powers down and the flag blanks even when clk has stopped. The
     // clear is released asynchronously too, which is safe because every
     // register but en_meta holds its value in OFF until en_sync rises.
-    assign clear_n = rst_n & en;
+    assign clear_b = rst_b & en;
 
     // Synchronise the rising edge of en
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) begin
+    always_ff @(posedge clk or negedge clear_b) begin
+        if (!clear_b) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
         end else begin
@@ -86,8 +86,8 @@ module pocwake_seq #(
     end
 
     // Register state and outputs together
-    always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) begin
+    always_ff @(posedge clk or negedge clear_b) begin
+        if (!clear_b) begin
             state <= OFF;
             count <= '0;
             bias_en <= 1'b0;

@@ -16,6 +16,8 @@ spec.loader.exec_module(report)
 FINISH = (CASES / "flow_finish.rpt").read_text()
 UNITS = (CASES / "flow_units.log").read_text()
 ROUTE = (CASES / "flow_route.log").read_text()
+FINAL_SDC = (CASES / "flow_final.sdc").read_text()
+LEAKAGE = {"slow": 467.0, "fast": 30.4, "fast_hot": 871.0}
 
 
 def replace_section(text, title, change):
@@ -36,7 +38,8 @@ def scaled(body, factor):
 # Known answers
 def test_known_report():
     assert report.timing(FINISH, UNITS) == pytest.approx((19.01, 0.10), abs=1e-9)
-    assert report.leakage_nw(FINISH) == pytest.approx({"slow": 467.0, "fast": 30.4})
+    assert report.leakage_nw(FINISH) == pytest.approx(LEAKAGE)
+    assert report.derate(FINAL_SDC) == pytest.approx({"early": 0.95, "late": 1.05})
 
 
 def test_route_counts_the_last_iteration():
@@ -76,11 +79,11 @@ def test_leakage_takes_each_corner(swap):
     finish = FINISH
     if swap:
         body = report.sections(FINISH)["report_power"]
-        slow, fast = re.split(r"(?m)(?=^Corner: fast)", body)
-        finish = FINISH.replace(body, fast.rstrip("\n") + "\n" + slow)
+        head, *tables = re.split(r"(?m)(?=^Corner: )", body)
+        finish = FINISH.replace(body, head + "".join(reversed(tables)))
     leakage = report.leakage_nw(finish)
-    assert leakage == pytest.approx({"slow": 467.0, "fast": 30.4})
-    assert max(leakage.values()) == pytest.approx(467.0)
+    assert leakage == pytest.approx(LEAKAGE)
+    assert max(leakage.values()) == pytest.approx(871.0)
 
 
 # Signs
@@ -156,6 +159,24 @@ def test_missing_corner_fails():
     body = report.sections(FINISH)["report_power"]
     with pytest.raises(report.ReportError, match="fast"):
         report.leakage_nw(FINISH.replace(body, body[: body.index("Corner: fast")]))
+    with pytest.raises(report.ReportError, match="fast_hot"):
+        report.leakage_nw(FINISH.replace(body, body[: body.index("Corner: fast_hot")]))
+
+
+# Derate
+@pytest.mark.parametrize("change", [
+    lambda sdc: sdc.replace("-late 1.0500", "-late 1.1000"),
+    lambda sdc: sdc.replace("-early 0.9500", "-early 1.0000"),
+    lambda sdc: sdc.replace("-early 0.9500", "-early 1.0500").replace("-late 1.0500", "-late 0.9500"),
+    lambda sdc: sdc.replace("set_timing_derate -late 1.0500\n", ""),
+    lambda sdc: sdc.replace("set_timing_derate -early 0.9500\n", "set_timing_derate -early 0.9500 -corner slow\n"),
+    lambda sdc: sdc + "set_timing_derate -late 1.0000\n",
+    lambda sdc: "",
+])
+def test_wrong_or_missing_derate_fails(change):
+    assert change(FINAL_SDC) != FINAL_SDC
+    with pytest.raises(report.ReportError):
+        report.derate(change(FINAL_SDC))
 
 
 def test_empty_report_fails():

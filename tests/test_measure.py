@@ -206,6 +206,42 @@ def test_garbled_wrdata_fails(tmp_path):
         measure.read_wrdata(path, 1, complex_values=True)
 
 
+def test_wrdata_real_vectors_in_order(tmp_path):
+    print("wrdata: two real vectors of a DC sweep")
+    path = tmp_path / "sweep.txt"
+    path.write_text(" 0.0 1e-9 0.0 -2e-3\n 0.9 5e-6 0.9 -4e-3\n 1.8 2e-5 1.8 -6e-3\n")
+    x, (first, second) = measure.read_wrdata(path, 2)
+    assert list(x) == [0.0, 0.9, 1.8]
+    assert list(first) == [1e-9, 5e-6, 2e-5]
+    assert list(second) == [-2e-3, -4e-3, -6e-3]
+
+
+def test_wrdata_wrong_vector_count_fails(tmp_path):
+    print("wrdata: a file read with the wrong number of vectors")
+    path = tmp_path / "sweep.txt"
+    path.write_text("0.0 1.0 0.0 2.0\n0.9 1.5 0.9 2.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 3)
+
+
+def test_wrdata_sweep_columns_must_agree(tmp_path):
+    print("wrdata: a vector on another sweep")
+    path = tmp_path / "sweep.txt"
+    path.write_text("0.0 1.0 0.0 2.0\n0.9 1.5 1.0 2.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 2)
+
+
+def test_wrdata_empty_file_fails(tmp_path):
+    print("wrdata: an empty file")
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 1)
+
+
 def raw_text(names, rows, binary):
     header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]

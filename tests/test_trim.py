@@ -117,3 +117,25 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         trim.committed_code(tmp_path / "absent.inc")
 
+
+# Trim decks
+
+@pytest.mark.parametrize("code", trim.CODES)
+def test_deck_ties_match_the_code_file(tmp_path, code):
+    print(f"trim: deck ties for code {code}")
+    path = tmp_path / "trim_code.inc"
+    trim.write_code(code, path)
+    committed = [line for line in path.read_text().splitlines() if not line.startswith("*")]
+    for deck in (trim.transient_deck("* header", "cells.spice", code, 403e6), trim.noise_deck("* header", "cells.spice", code)):
+        ties = [line for line in deck.splitlines() if line.startswith("xtrim")]
+        assert ties == committed
+
+
+def test_decks_use_the_chain_harness():
+    print("trim: decks include the chain harness that chain.inc includes")
+    chain = (trim.HARNESS.parent / "chain.inc").read_text()
+    assert ".include $ROOT/bench/chain_harness.inc" in chain
+    assert ".include $ROOT/bench/trim_code.inc" in chain
+    deck = trim.transient_deck("* header", "cells.spice", 0, 950e6)
+    assert f".include {trim.HARNESS}" in deck
+    assert ".param fc=9.5e+08 pav_dbm=-40" in deck

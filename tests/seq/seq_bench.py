@@ -26,7 +26,7 @@ class Model:
 
     def __init__(self, durations):
         self.durations = durations
-        self.rst_n = 0
+        self.rst_b = 0
         self.en = 0
         self.clear()
 
@@ -38,10 +38,10 @@ class Model:
 
     @property
     def cleared(self):
-        return not (self.rst_n and self.en)
+        return not (self.rst_b and self.en)
 
-    def drive(self, rst_n, en):
-        self.rst_n, self.en = rst_n, en
+    def drive(self, rst_b, en):
+        self.rst_b, self.en = rst_b, en
         if self.cleared:
             self.clear()
 
@@ -114,12 +114,12 @@ class Bench:
         self.clk = 0
         await Timer(1, unit="step")
 
-    async def drive(self, where, rst_n=None, en=None):
-        rst_n = self.model.rst_n if rst_n is None else rst_n
+    async def drive(self, where, rst_b=None, en=None):
+        rst_b = self.model.rst_b if rst_b is None else rst_b
         en = self.model.en if en is None else en
-        self.dut.rst_n.value = rst_n
+        self.dut.rst_b.value = rst_b
         self.dut.en.value = en
-        self.model.drive(rst_n, en)
+        self.model.drive(rst_b, en)
         await Timer(1, unit="ns")
         self.check(where)
 
@@ -157,11 +157,11 @@ class Bench:
 
 
 async def power_up(bench):
-    bench.dut._log.info("power-up with rst_n low")
+    bench.dut._log.info("power-up with rst_b low")
     bench.dut.clk.value = 0
-    await bench.drive("power-up", rst_n=0, en=0)
+    await bench.drive("power-up", rst_b=0, en=0)
     await bench.cycles(3, "in reset")
-    await bench.drive("reset released", rst_n=1)
+    await bench.drive("reset released", rst_b=1)
     await bench.cycles(6, "en low")
 
 
@@ -213,17 +213,17 @@ async def stopped_clock(bench, state, level):
 
 
 async def reset_in_state(bench, state, clock_running):
-    where = f"rst_n dropped in {state}" + ("" if clock_running else " with the clock stopped")
+    where = f"rst_b dropped in {state}" + ("" if clock_running else " with the clock stopped")
     bench.dut._log.info(where)
     await bench.drive(f"{where}, en raised", en=1)
     await bench.until(state, where)
     await bench.cycles(1, where)
-    await bench.drive(where, rst_n=0)
+    await bench.drive(where, rst_b=0)
     if clock_running:
         await bench.cycles(3, f"{where}, held")
     else:
         await bench.idle(3, f"{where}, held")
-    await bench.drive(f"{where}, released", rst_n=1)
+    await bench.drive(f"{where}, released", rst_b=1)
     await bench.until("RUN", f"{where}, restarting")
     await bench.cycles(1, f"{where}, restarted")
     await bench.drive(f"{where}, en dropped at the end", en=0)

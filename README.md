@@ -12,6 +12,42 @@ Pocwake is an always-listening wake-up receiver hard macro on SKY130 for a medic
 
 The LNA is two current-reuse inverter stages with resistive shunt feedback, matched to 50 ohm without coils. Each stage takes its current from a PMOS header mirrored from the bias block. The detector is a diode-connected nfet_01v8_lvt in weak inversion, AC-coupled from the LNA and held by a current that the 3-bit trim code sets (1.875 to 6.25 uA a side). Its matched replica is fed from lna_ref, a quarter-scale copy of the LNA's second stage that carries no carrier, so supply and bias disturbances reach both detectors alike. gain1 amplifies the difference of the two detector outputs by 15.7 dB, gain2 inverts with another 20 dB, and the slicer compares out2 with a reference lifted above vcm_q. The slicer falls at vcm_q + 31 mV and rises 33 to 49 mV higher, so the whole window lies above vcm_q and the undershoot at the end of a message leaves the flag low. The flag is the slicer's output gated by an armed latch, which sets on the first falling slicer edge after flag_en rises, so unblanking never makes a runt.
 
+## Pins
+
+The analog core is the subcircuit `pocwake` in `ip/pocwake.spice`. The sequencer, `pocwake_seq` in `rtl/pocwake_seq.sv`, drives its four control pins through sky130_fd_sc_hd__buf_2 cells.
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| rf_in | input | vdda | RF input, 50 ohm, through an off-chip DC block. The pad adds 300 fF. |
+| flag | output | vdda | Wake flag, one rise and one fall a modulation period. Held low while flag_en is low. |
+| bias_en | input | vdda | High turns the bias reference on. Low turns every branch off. |
+| rf_en | input | vdda | High enables the LNA headers and the detector currents. |
+| cc_short | input | vdda | High shorts the gain stages' feedback capacitors and holds their inputs at vcm_q. |
+| flag_en | input | vdda | High unblanks the flag. |
+| trim2, trim1, trim0 | input, static | vdda | Detector code k = 4 trim2 + 2 trim1 + trim0, 1.875 + 0.625 k uA a side. |
+| vdda, vssa | supply | | 1.62 to 1.98 V, analog ground. |
+| clk | input | vccd | Sequencer clock, 1 MHz. |
+| rst_b | input | vccd | Sequencer reset, asynchronous, active low. |
+| en | input | vccd | Enable request. Low clears the sequencer asynchronously, and the rising edge is synchronised by two flip-flops. |
+| bias_en, rf_en, cc_short, flag_en | output | vccd | Sequencer outputs, registered together with the state. |
+| vccd, vssd | supply | | Sequencer supply at the level of vdda, digital ground. |
+
+## Power-up sequence
+
+The sequencer steps on the rising edges of clk. Durations are the RTL parameters BIAS_CYCLES, RF_CYCLES and SETTLE_CYCLES.
+
+| State | bias_en | rf_en | cc_short | flag_en | Held for (1 MHz clock cycles) |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 1 | 0 | while rst_b or en is low, then 2 to 3 cycles after en rises |
+| BIAS | 1 | 0 | 1 | 0 | 4 |
+| RF | 1 | 1 | 1 | 0 | 4 |
+| SETTLE | 1 | 1 | 0 | 0 | 3 |
+| RUN | 1 | 1 | 0 | 1 | until en falls or rst_b is asserted |
+
+flag_en therefore rises 13 to 14 us after en. Pulling en or rst_b low returns every output to OFF at once, without a clock.
+
+## Drawn core
+
 The LNA, the detector pair and the bias block are drawn (`layout/`), checked and extracted, and every chain bench simulates their extraction. gain1, gain2 and the slicer are still schematics with estimated wire loads.
 
 | Drawn block | Area (um2) | Wiring (fF) | Own row, worst corner | Planted layout fault | Picture |
@@ -21,6 +57,12 @@ The LNA, the detector pair and the bias block are drawn (`layout/`), checked and
 | bias | 39,399 | 1,165 | least line current, 3.53 uA (ss) against 3.3 | none of its own; `bias_startup_polarity` patches schematic and layout | `doc/layout_bias.png` |
 
 Each drawn block has its own configuration (`signoff/lna.toml`, `signoff/detector.toml`, `signoff/bias.toml`) with KLayout and Magic DRC, LVS by Magic and netgen, and the extracted netlist. The chain simulates the extraction with parallel fingers merged (`layout/merge.py`), which holds every wiring capacitance.
+
+## Model
+
+`model/pocwake.va` is a continuous Verilog-A model of the chain with one module a block, which OpenVAF compiles into `build/model/pocwake.osdi` for ngspice. The LNA is its input admittance, a gain with tanh compression and a pole for each stage. The detector pair is two diodes on the EKV law, each held by its bias current and coupled through Cc, followed by the two-section carrier filter, so the square law and its compression come from the diode equation. Each gain stage is a first-order band-pass with soft clipping to its own swing either side of vcm_q, and the slicer is a Schmitt trigger held by positive feedback through a continuous state. The model uses no event, timer or delay operator.
+
+The model and model_law command benches fit every parameter from block decks at the corner they run at: the detector's kit passives and diode device, the chain's small-signal LNA gain, input admittance and carrier coupling, a CW run for the LNA's compression, the gain stages' response, input admittance and clipping, and the slicer on a slow ramp. The model bench then runs the transistor chain and the model at -50 to -30 dBm at 403 MHz and prints the worst error of the 700 kHz tone at rep_out - det_out (model_agreement) beside the fitted parameters. The model_law bench sweeps the model alone for the square-law range. The planted fault `gain1_feedback_doubled` draws gain1's feedback capacitors at twice their area, and the row gain1_fit on the fitted gain catches it at every corner. `make model-sweep` records the conversion and the sensitivity on the model at tt, ss and ff in `doc/model_sweep.md`, and `make sensitivity` checks the sensitivity on the transistors in `doc/sensitivity.md`.
 
 ## Results
 
@@ -53,11 +95,11 @@ The figures below come from the whole `signoff run signoff/pocwake.toml` that `.
 | Sequencer slack at slow and fast corners, 5% derate | at least 0 | 19.0 ns setup, 0.10 ns hold, 0 route violations | routed sequencer |
 | Sensitivity at -46 dBm, 915 MHz (stretch) | 0 edge errors | 4 at ss, 16 at ff, 0 at tt, missed (10 at ss in the run of 2454677) | extracted core |
 
-The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt. Conversion against code at tt, ss and ff is in `doc/conversion.md`. In the same run lna_out carried 91.7 mV of carrier at 403 MHz and 43.9 mV at 950 MHz at tt, and the smaller lobe at out2 was 502 and 293 mV (wake benches). The least lobe at any corner was 237 mV (950 MHz, ff), against a rising threshold of at most 81 mV above vcm_q. The extracted LNA gives about 3 dB less gain at 950 MHz than its schematic, which is why sensitivity_46 misses at ss and ff. In that run a 950 MHz chain run took 704 s of CPU at 1.38 ms a step, and the whole `.ci/run` took 39 minutes on 8 cores. The chain transients now run at 20 steps a carrier cycle, which moved single figures by at most 3 percent (`doc/design_notes.rst`). The clean-clone `.ci/run` of commit 2454677 then took 29 minutes on 8 cores and ended SIGNOFF OPEN, with model_agreement as its only open row. In that run sensitivity_46 gave 0, 10 and 16 edge errors at tt, ss and ff.
+The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt. Conversion against code at tt, ss and ff is in `doc/conversion.md`. In the same run lna_out carried 91.7 mV of carrier at 403 MHz and 43.9 mV at 950 MHz at tt, and the smaller lobe at out2 was 502 and 293 mV (wake benches). The least lobe at any corner was 237 mV (950 MHz, ff), against a rising threshold of at most 81 mV above vcm_q. The extracted LNA gives about 3 dB less gain at 950 MHz than its schematic, which is why sensitivity_46 misses at ss and ff. In that run a 950 MHz chain run took 704 s of CPU at 1.38 ms a step, and the whole `.ci/run` took 39 minutes on 8 cores. The chain transients now run at 20 steps a carrier cycle, which moved single figures by at most 3 percent (`doc/design_notes.rst`). The clean-clone `.ci/run` of commit 2454677 then took 29 minutes on 8 cores and ended SIGNOFF OPEN, with model_agreement as its only open row. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
 
 Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). Every row met there.
 
-Rows still open, with their figures, are listed in `signoff/pending`, which CI prints.
+Rows still open, with their figures, are listed in `signoff/pending`, which CI prints, and in the datasheet.
 
 ## Sign-off
 
@@ -77,7 +119,7 @@ The second builds everything from source and passes the tests: the pytest cases 
 make check
 ```
 
-Other targets are `make tables` (the gm/ID and inverter delay tables in `doc/tables.md`), `make trim` (the trim bench at tt, which writes the committed code to `bench/trim_code.inc`), `make conversion` (`doc/conversion.md`), `make layout` (the GDS of the drawn blocks in `build/layout/` and their merged extraction), `make layout-png` (the pictures in `doc/`), `make crossings` (`doc/crossings.md`), `make seq-bench`, `make seq-reset` and `make seq-flow`. Each takes its tools from the machine: ngspice 45, Icarus Verilog 13, OpenROAD-flow-scripts with sky130hd, Magic, and the sky130A kit under `$PDK_ROOT`. `make layout-png` needs KLayout's Python module (`$PYTHON_EXE`). Python packages are listed in `requirements.txt`.
+Other targets are `make tables` (the gm/ID and inverter delay tables in `doc/tables.md`), `make trim` (the trim bench at tt, which writes the committed code to `bench/trim_code.inc`), `make conversion` (`doc/conversion.md`), `make layout` (the GDS of the drawn blocks in `build/layout/` and their merged extraction), `make layout-png` (the pictures in `doc/`), `make crossings` (`doc/crossings.md`), `make datasheet` (the generated tables and plots of `doc/datasheet.md`, from the last whole signoff run or `DATASHEET_RUN` and `DATASHEET_LABEL`), `make model` (the model's OSDI library, which `make build` includes), `make model-sweep` (`doc/model_sweep.md`), `make sensitivity` (`doc/sensitivity.md`, on the transistors, outside CI), `make seq-bench`, `make seq-reset` and `make seq-flow`. Each takes its tools from the machine: ngspice 45, OpenVAF, Icarus Verilog 13, OpenROAD-flow-scripts with sky130hd, Magic, and the sky130A kit under `$PDK_ROOT`. `make layout-png` needs KLayout's Python module (`$PYTHON_EXE`). Python packages are listed in `requirements.txt`.
 
 ## Repository
 
@@ -87,8 +129,25 @@ Other targets are `make tables` (the gm/ID and inverter delay tables in `doc/tab
 | `layout/` | One gdstk script a drawn block (lna, detector, bias), the shared helpers and the finger merge |
 | `rtl/` | The sequencer |
 | `bench/` | ngspice decks, one a bench, and the harness they share |
-| `pocwake/` | Python: device tables, measurements, trim search, conversion table, crossing runs |
+| `model/` | The Verilog-A model of the chain, one module a block, and the subcircuit that wires it |
+| `pocwake/` | Python: device tables, measurements, trim search, model fit and sweep, conversion table, crossing runs, sensitivity search, datasheet |
 | `flow/` | The OpenROAD flow of the sequencer and its report reader |
 | `tests/` | pytest cases, the cocotb bench, the Icarus reset test, planted faults and typed-in cases |
 | `signoff/` | The chain's configuration, the drawn blocks' configurations, the copied limits, the crossings and the pending list |
-| `doc/` | Device tables, design review, design notes, results, conversion, crossings and layout pictures |
+| `doc/` | Datasheet, device tables, design review, design notes, results, conversion, crossings and plots |
+
+## What and where
+
+Benches are `bench/NAME.sp`, except the command benches (trim, model, model_law and the sequencer's), and rows are those of `signoff/pocwake.toml` and its limits unless a block's own configuration is named.
+
+| Block | Files | Benches | Rows |
+|---|---|---|---|
+| lna | `ip/lna.spice`, `layout/lna.py` | lna_ac, s11, lna_stability, startup, lna_block (`signoff/lna.toml`) | lna_gain_403, lna_gain_950, lna_gm_rs, lna_current, s11, lna_stability, lna_startup, lna_block_gain_950 |
+| detector | `ip/detector.spice`, `layout/detector.py`, `pocwake/trim.py`, `bench/trim_code.inc` | trim, detector_tone, detector_block (`signoff/detector.toml`) | trim_code_committed, detector_tone, detector_block_tone |
+| gain1, gain2 | `ip/gain1.spice`, `ip/gain2.spice` | gain_stability | gain1_stability, gain2_stability |
+| slicer | `ip/slicer.spice` | noise, supply, message_end, message_end_46 | slicer_noise, supply_ripple_out2, message_end_low, message_end_edges, message_end_46_low, message_end_46_edges |
+| bias | `ip/bias.spice`, `layout/bias.py` | startup, bias_block (`signoff/bias.toml`) | bias_startup, bias_block_line_min |
+| chain | `ip/pocwake.spice`, `bench/chain.inc`, `bench/wake.inc`, `pocwake/measure.py` | wake_403, wake_915, wake_950, sens_46, wakeup, onset, supply, current | wake_403, wake_915, wake_950_typical, wake_950_corners, sensitivity_46, enable_to_flag, onset_to_flag, supply_noise, supply_noise_mismatch, active_current, active_current_corners, powerdown_current |
+| sequencer | `rtl/pocwake_seq.sv`, `bench/seq_cosim.inc`, `tests/seq/`, `tests/seq_reset/`, `flow/` | seq_bench, seq_reset, seq_flow, wakeup | sequencer_bench, sequencer_bench_checks, sequencer_reset, sequencer_reset_checks, sequencer_setup_slack, sequencer_hold_slack, sequencer_route, sequencer_leakage, sequencer_leakage_fast_hot |
+| model | `model/pocwake.va`, `model/chain.spice`, `pocwake/model.py` | model, model_law | model_agreement, square_law_range, gain1_fit |
+| datasheet | `doc/datasheet.md`, `pocwake/datasheet.py`, `pocwake/plots.py` | none, it reads a whole signoff run | none |

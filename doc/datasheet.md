@@ -1,0 +1,252 @@
+# Pocwake wake-up receiver datasheet
+
+Pocwake is an always-listening wake-up receiver hard macro on SKY130. It detects a carrier between 400 and 950 MHz, amplitude-modulated at 50% by a 700 kHz tone, and reproduces the tone on its flag, so that your digital core can wake on it. It runs from 1.62 to 1.98 V between -20 and 85 C. Every analog block is transistor-level SPICE on the PDK's devices, and a SystemVerilog sequencer clocked at 1 MHz brings the chain up and blanks the flag until it has settled.
+
+## Block diagram
+
+```
+ 50 ohm source ── off-chip DC block ── rf_in (300 fF pad)
+
+ rf_in ── LNA stage 1 ── C ── LNA stage 2 ── lna_out ── Cc ── detector ── RC ── det_out ──┐
+                              stage 2 copy ─ lna_ref ── Cc ── replica ─── RC ── rep_out ──┴── gain1 ── out1 ── gain2 ── out2 ── slicer ── flag
+
+ bias ── ibias lines and vcm_q to every block
+ trim[2:0] ── detector and replica current
+ en, rst_b, clk ── pocwake_seq ── bias_en, rf_en, cc_short, flag_en (through sky130_fd_sc_hd__buf_2 cells)
+```
+
+The LNA is two current-reuse inverter stages with resistive shunt feedback, matched to 50 ohm without coils. Each stage takes its current from a PMOS header, mirrored from the bias block, that also serves as its power-down switch. The detector is a diode-connected nfet_01v8_lvt in weak inversion, AC-coupled from lna_out and held by a current that the trim code sets. Its replica is fed from lna_ref, a quarter-scale copy of the LNA's second stage that carries no carrier, so supply and bias disturbances reach both paths alike and gain1 subtracts them. gain1 amplifies rep_out - det_out, gain2 inverts, and the slicer compares out2 with a reference lifted above vcm_q. The flag is the slicer's output gated by an armed latch, which sets on the first falling slicer edge after flag_en rises, so unblanking never makes a runt.
+
+## Pins
+
+The analog core is the subcircuit `pocwake` in `ip/pocwake.spice`.
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| rf_in | input | vdda | RF input, 50 ohm. Connect it through an off-chip DC block (100 pF in the testbenches). The pad adds 300 fF. |
+| flag | output | vdda | Wake flag. It follows the 700 kHz tone while a carrier is present and is held low while flag_en is low. The testbenches load it with a sky130_fd_sc_hd__buf_2. |
+| bias_en | input | vdda | High turns on the bias reference. Low turns off every branch of the core. |
+| rf_en | input | vdda | High enables the LNA headers and the detector currents. |
+| cc_short | input | vdda | High shorts the gain stages' feedback capacitors and holds their inputs at vcm_q. |
+| flag_en | input | vdda | High unblanks the flag. The armed latch clears while it is low. |
+| trim2, trim1, trim0 | input, static | vdda | Detector current code k = 4 trim2 + 2 trim1 + trim0, giving 1.875 + 0.625 k uA a side. |
+| vdda | supply | | 1.62 to 1.98 V. |
+| vssa | ground | | Analog ground. |
+
+The sequencer is the module `pocwake_seq` in `rtl/pocwake_seq.sv`. Its outputs reach the control pins above through sky130_fd_sc_hd__buf_2 cells.
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| clk | input | vccd | 1 MHz clock. |
+| rst_b | input | vccd | Asynchronous reset, active low. It clears the sequencer to OFF without a clock. |
+| en | input | vccd | Enable request. Low clears the sequencer to OFF asynchronously, and its rising edge is synchronised by two flip-flops. |
+| bias_en, rf_en, cc_short, flag_en | output | vccd | Control of the analog core, one output each, registered together with the state. |
+| vccd | supply | | 1.62 to 1.98 V, the same level as vdda. |
+| vssd | ground | | Digital ground. |
+
+The testbenches feed vdda and vccd from the same voltage through separate 1 ohm board resistances, and tie vssa and vssd together.
+
+## Operation
+
+Tie the trim pins to the committed code, hold rst_b high and raise en. The sequencer then steps through its states on the rising edges of clk. Durations are RTL parameters (BIAS_CYCLES, RF_CYCLES, SETTLE_CYCLES).
+
+| State | bias_en | rf_en | cc_short | flag_en | Held for (1 MHz clock cycles) |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 1 | 0 | while rst_b or en is low, then 2 to 3 cycles after en rises |
+| BIAS | 1 | 0 | 1 | 0 | 4 |
+| RF | 1 | 1 | 1 | 0 | 4 |
+| SETTLE | 1 | 1 | 0 | 0 | 3 |
+| RUN | 1 | 1 | 0 | 1 | until en falls or rst_b is asserted |
+
+The bias settles during BIAS and the LNA during RF, while cc_short holds the gain stages at vcm_q. SETTLE lets the coupling capacitors charge with the chain running. flag_en rises on the 14th clock edge after en, which is 13 to 14 us after en depending on the clock's phase. The enable_to_flag row below gives the delay to the first correct flag edge at each corner, with the carrier already present.
+
+While listening, the flag rises once and falls once in every modulation period. It is high while out2 is above the slicer's window, which lies wholly above vcm_q, and because gain2 inverts, that is in the envelope's troughs. When a message's carrier stops, out2 makes one last excursion through the window, undershoots below vcm_q and comes to rest below the window, so the flag returns low within the message_end rows' limit and stays low.
+
+To power the macro down, pull en low. The sequencer clears to OFF at once without a clock, bias_en and rf_en fall, and the flag is driven low. A supply square wave of 30 mVpp at 700 kHz makes no flag edge while the chain listens with no carrier (supply_noise rows).
+
+## Trim code
+
+The detector and its replica each carry 1.875 + 0.625 k uA for code k from a 5 uA bias line. Conversion of the 700 kHz tone peaks at one current. Below it, the baseband pole of the diode and the carrier filter cuts the tone, and above it the diode leaves weak inversion. The code is chosen once at tt and held at every corner.
+
+The committed code is 2 (3.125 uA a side), tied by sky130_fd_sc_hd__conb_1 cells in `bench/trim_code.inc`. It is the code of largest conversion at 950 MHz that the trim bench found at tt. To choose it again after a change to the LNA, the detector or its filter, run `make trim`, which rewrites `bench/trim_code.inc`, and then `make conversion` to see how the maximum moves at ss and ff (`doc/conversion.md`). The trim_code_committed row fails while the committed code differs from the bench's choice at tt. Note that the lowest codes are the noisiest, because the pair's noise grows as its current falls, so the slicer noise row is held at every code.
+
+## Electrical characteristics
+
+Figures are given at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Min and Max are the least and greatest of the corners that the row names, with the corner in parentheses, and Typ is tt. For mismatch samples, Min and Max span the samples. n/a marks a figure that the row does not ask for, because the specification holds it at one corner only or it is a logic row.
+
+The Netlists column says what each bench simulated. In the chain benches the lna, detector and bias are extracted from their layout with parallel fingers merged, while gain1, gain2 and the slicer are schematics with estimated wire loads (15 to 60 fF a net, in `ip/pocwake.spice`). Note that signoff labels these rows "on the schematic", because some blocks of each bench are still schematics. Model rows come from the Verilog-A model.
+
+<!-- begin characteristics, generated by make datasheet -->
+Generated by `make datasheet` (`python3 -m pocwake.datasheet /tmp/ci/build/signoff/pocwake --label 'clean-clone CI run of commit 2454677'`) from the clean-clone CI run of commit 2454677. Rerun it rather than edit between the markers.
+
+| Row | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Bench | Netlists |
+|---|---|---|---|---|---|---|---|---|---|---|
+| wake_403 | From a settled start, missing plus extra flag edges over 8 modulation cycles, -40 dBm carrier at 403 MHz | tt, ss, ff | 0 (tt) | 0 | 0 (tt) | edges | at most 0 | met | wake_403 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| wake_915 | From a settled start, missing plus extra flag edges over 8 modulation cycles, -40 dBm carrier at 915 MHz | tt, ss, ff | 0 (tt) | 0 | 0 (tt) | edges | at most 0 | met | wake_915 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| wake_950_typical | From a settled start, missing plus extra flag edges over 8 modulation cycles, -40 dBm carrier at 950 MHz | tt only | n/a | 0 (tt) | n/a | edges | at most 0 | met | wake_950 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| enable_to_flag | Enable to the first correct flag edge, -40 dBm at 403 MHz, sequencer acting | tt, ss, ff | 14.23 (tt) | 14.23 | 15.61 (ff) | us | at most 25 | met | wakeup | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| s11 | Worst S11 from 400 to 950 MHz through the DC block and the 300 fF pad, extracted core | tt, ss, ff | -17.16 (ff) | -16.7 | -13.8 (ss) | dB | at most -10 | met | s11 | lna, detector, bias extracted |
+| supply_noise | Flag edges over 20 cycles of a 30 mVpp, 700 kHz supply square wave with 1 ns edges, no RF | tt, ss, ff | 0 (tt) | 0 | 0 (tt) | edges | at most 0 | met | supply | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| supply_noise_mismatch | The same, in each of 30 mismatch samples at the typical corner | 30 mismatch samples at tt | 0 | n/a | 0 | edges | at most 0 | met | supply | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| active_current | Active supply current of the analog blocks | tt only | n/a | 1.505 (tt) | n/a | mA | at most 4 | met | current | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| powerdown_current | Power-down supply current of the analog blocks, taken from a transient | ff only | n/a | 0.048 (ff) | n/a | uA | at most 1 | met | current | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| lna_stability | Least Edwards-Sinsky mu of the LNA two-port from 1 MHz to 20 GHz | tt, ss, ff | 1.017 (ff) | 1.02 | 1.025 (ss) |  | at least 1 | met | lna_stability | lna, detector, bias extracted |
+| gain1_stability | Loop phase margin of the first gain stage, loaded by the second | tt, ss, ff | 107.2 (ff) | 109.4 | 115.7 (ss) | deg | at least 60 | met | gain_stability | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| gain2_stability | Loop phase margin of the second gain stage, loaded by the slicer | tt, ss, ff | 108.5 (tt) | 108.5 | 110 (ss) | deg | at least 60 | met | gain_stability | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| bias_startup | Bias current within 2% of final after the supply ramp or the enable, the later of the two cases | tt, ss, ff | 0.9459 (ff) | 1.546 | 2.422 (ss) | us | at most 3 | met | startup | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| lna_startup | LNA output within 10 mV of its operating point after its enable | tt, ss, ff | 0.5996 (ff) | 0.8893 | 1.256 (ss) | us | at most 2 | met | startup | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| model_agreement | Detector pseudo-differential 700 kHz amplitude, model against transistors, -50 to -30 dBm at 403 MHz | tt only | n/a | not produced by this run | n/a | dB | at most 1.5 | not measured | model | Verilog-A model |
+| sequencer_bench | Failed checks of the self-checking sequencer bench | logic, no analog corner | n/a | 0 | n/a | checks | at most 0 | met | seq_bench | RTL in Icarus, cocotb bench |
+| sequencer_bench_checks | Checks that the sequencer bench made | logic, no analog corner | n/a | 7744 | n/a | checks | at least 100 | met | seq_bench | RTL in Icarus, cocotb bench |
+| sequencer_reset | Sequencer outputs unknown after reset in Icarus | logic, no analog corner | n/a | 0 | n/a | outputs | at most 0 | met | seq_reset | RTL in Icarus |
+| sequencer_reset_checks | Sequencer outputs that the reset test checked | logic, no analog corner | n/a | 56 | n/a | outputs | at least 5 | met | seq_reset | RTL in Icarus |
+| sequencer_setup_slack | Worst setup slack at the slow and fast corners, 5% derate | logic, no analog corner | n/a | 19.01 | n/a | ns | at least 0 | met | seq_flow | routed sequencer (OpenROAD, sky130_fd_sc_hd) |
+| sequencer_hold_slack | Worst hold slack at the slow and fast corners, 5% derate | logic, no analog corner | n/a | 0.1 | n/a | ns | at least 0 | met | seq_flow | routed sequencer (OpenROAD, sky130_fd_sc_hd) |
+| sequencer_route | Routing and DRC violations of the routed sequencer | logic, no analog corner | n/a | 0 | n/a | violations | at most 0 | met | seq_flow | routed sequencer (OpenROAD, sky130_fd_sc_hd) |
+| sequencer_leakage | Sequencer leakage from the flow's power report | logic, no analog corner | n/a | 467 | n/a | nW | no limit | measured (stretch) | seq_flow | routed sequencer (OpenROAD, sky130_fd_sc_hd) |
+| sensitivity_46 | Missing plus extra flag edges over 8 modulation cycles, -46 dBm carrier at 915 MHz | tt, ss, ff | 0 (tt) | 0 | 16 (ff) | edges | at most 0 | missed (stretch) | sens_46 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| square_law_range | Input range whose detector output lies within 1 dB of a unit-slope fit, on the model | tt only | n/a | not produced by this run | n/a | dB | at least 35 | not measured (stretch) | model_law | Verilog-A model |
+| wake_950_corners | From a settled start, missing plus extra flag edges over 8 modulation cycles, -40 dBm carrier at 950 MHz, every corner | tt, ss, ff | 0 (tt) | 0 | 0 (tt) | edges | at most 0 | met | wake_950 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| lna_gain_403 | LNA gain from rf_in to lna_out at 403 MHz, loaded by the detector | tt, ss, ff | 28.37 (ff) | 29.76 | 29.76 (tt) | dB | at least 16 | met | lna_ac | lna, detector, bias extracted |
+| lna_gain_950 | LNA gain from rf_in to lna_out at 950 MHz, loaded by the detector | tt, ss, ff | 21.42 (ss) | 22.99 | 23.23 (ff) | dB | at least 16 | met | lna_ac | lna, detector, bias extracted |
+| lna_gm_rs | First-stage transconductance times the 50 ohm source resistance, from Y21 - Y12 of stage 1 at 10 MHz | tt, ss, ff | 1.568 (ss) | 1.815 | 2.059 (ff) |  | at least 1.5 | met | lna_ac | lna, detector, bias extracted |
+| lna_current | LNA supply current at the operating point. The current budget gives the LNA 1.6 mA at tt and at most 2 mA, and the headers follow the bias line's spread, so the upper bound holds at every corner | tt, ss, ff | 0.972 (ss) | 1.374 | 1.956 (ff) | mA | at most 2 | met | lna_ac | lna, detector, bias extracted |
+| active_current_corners | Active supply current of the analog blocks at every corner, the locked row's 4 mA | tt, ss, ff | 1.069 (ss) | 1.505 | 2.138 (ff) | mA | at most 4 | met | current | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| onset_to_flag | Carrier onset while listening to the first correct flag edge, -40 dBm at 403 MHz | tt, ss, ff | 2.29 (ff) | 2.363 | 2.429 (ss) | us | at most 20 | met | onset | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| supply_ripple_out2 | Supply-induced excursion of out2 about vcm_q, rectified part included, with the flag armed and the slicer low | tt, ss, ff | 3.846 (tt) | 3.846 | 4.974 (ss) | mV | at most 8 | met | supply | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| message_end_low | Time from the end of a -40 dBm message to the flag's last fall, worst of three envelope phases at the end | tt, ss, ff | 1.582 (ff) | 1.851 | 2.072 (ss) | us | at most 5 | met | message_end | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| message_end_edges | Flag edges from 5 to 25 us after the end of a -40 dBm message, summed over three envelope phases at the end | tt, ss, ff | 0 (tt) | 0 | 0 (tt) | edges | at most 0 | met | message_end | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| message_end_46_low | Time from the end of a -46 dBm message to the flag's last fall, worst of three envelope phases at the end | tt, ss, ff | 1.196 (ff) | 1.494 | 1.799 (ss) | us | at most 5 | met | message_end_46 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| message_end_46_edges | Flag edges from 5 to 25 us after the end of a -46 dBm message, summed over three envelope phases at the end | tt, ss, ff | 0 (tt) | 0 | 0 (tt) | edges | at most 0 | met | message_end_46 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| slicer_noise | Estimate from .noise: rms noise at the slicer input, 100 kHz to 2 MHz, worst trim code | tt, ss, ff | 2.08 (ss) | 2.325 | 2.466 (ff) | mV | at most 3 | met | noise | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| trim_code_committed | Distance of the committed trim code from the trim bench's choice at tt | tt only | n/a | 0 (tt) | n/a | codes | at most 0 | met | trim | lna, detector, bias extracted; gain1 schematic |
+| detector_tone | 700 kHz tone at rep_out - det_out, peak, -40 dBm at 403 MHz, committed code. The limit is the worst-corner figure of the signal budget | tt, ss, ff | 12.36 (ff) | 18.32 | 18.32 (tt) | mV | at least 1.2 | met | detector_tone | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| sequencer_leakage_fast_hot | Sequencer leakage at the flow's fast_hot corner (ff, 1.95 V, 100 C), the kit's nearest library to the power-down row's ff, 1.98 V, 85 C. It comes from vccd, apart from the analog blocks' current.powerdown_ua | logic, no analog corner | n/a | not produced by this run | n/a | nW | no limit | not produced by this run (stretch) | seq_flow | routed sequencer (OpenROAD, sky130_fd_sc_hd) |
+<!-- end characteristics -->
+
+The figures below are printed by the same benches and held to no limit.
+
+<!-- begin further, generated by make datasheet -->
+Generated by `make datasheet` (`python3 -m pocwake.datasheet /tmp/ci/build/signoff/pocwake --label 'clean-clone CI run of commit 2454677'`) from the clean-clone CI run of commit 2454677. Rerun it rather than edit between the markers.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench | Netlists |
+|---|---|---|---|---|---|---|---|
+| Carrier at lna_out, -40 dBm at 403 MHz | tt, ss, ff | 74.64 (ff) | 91.28 | 91.28 (tt) | mV peak | wake_403 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Carrier at lna_out, -40 dBm at 915 MHz | tt, ss, ff | 40.6 (ss) | 45.46 | 45.46 (tt) | mV peak | wake_915 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Carrier at lna_out, -40 dBm at 950 MHz | tt, ss, ff | 38.76 (ss) | 43.6 | 43.6 (tt) | mV peak | wake_950 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Carrier at lna_out, -46 dBm at 915 MHz | tt, ss, ff | 20.45 (ss) | 22.83 | 22.83 (tt) | mV peak | sens_46 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Smaller lobe of out2 about vcm_q, -40 dBm at 403 MHz | tt, ss, ff | 379.7 (ff) | 501.4 | 501.4 (tt) | mV | wake_403 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Smaller lobe of out2 about vcm_q, -40 dBm at 915 MHz | tt, ss, ff | 252.4 (ff) | 322.7 | 322.7 (tt) | mV | wake_915 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Smaller lobe of out2 about vcm_q, -40 dBm at 950 MHz | tt, ss, ff | 240.2 (ff) | 302.4 | 302.4 (tt) | mV | wake_950 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Smaller lobe of out2 about vcm_q, -46 dBm at 915 MHz | tt, ss, ff | 72.67 (ss) | 80.25 | 80.25 (tt) | mV | sens_46 | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Power-down current of the analog blocks | tt, ss, ff | 0.001973 (ss) | 0.002029 | 0.048 (ff) | uA | current | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| LNA output impedance at the carrier | tt, ss, ff | 1083 (ff) | 1156 | 1182 (ss) | ohm | lna_ac | lna, detector, bias extracted |
+| gain1 high-pass corner | tt, ss, ff | 109.5 (ss) | 133.1 | 164.7 (ff) | kHz | gain_stability | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| gain1 low-pass corner, loaded by gain2 | tt, ss, ff | 1.844 (ss) | 2.366 | 3.065 (ff) | MHz | gain_stability | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| gain2 high-pass corner | tt, ss, ff | 109.5 (ss) | 131.3 | 155.7 (ff) | kHz | gain_stability | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| gain2 low-pass corner, loaded by the slicer | tt, ss, ff | 2.156 (ss) | 2.216 | 2.413 (ff) | MHz | gain_stability | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| gain1 loop unity-gain frequency | tt, ss, ff | 12.62 (ss) | 14.67 | 15.78 (ff) | MHz | gain_stability | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| gain2 loop unity-gain frequency | tt, ss, ff | 2.314 (ff) | 2.578 | 2.867 (ss) | MHz | gain_stability | lna, detector, bias extracted; gain1, gain2, slicer schematic |
+| Detector tone at the committed code, 403 MHz, trim bench | tt only | n/a | 19.42 (tt) | n/a | mV | trim | lna, detector, bias extracted; gain1 schematic |
+| Detector tone at the committed code, 950 MHz, trim bench | tt only | n/a | 6.162 (tt) | n/a | mV | trim | lna, detector, bias extracted; gain1 schematic |
+| Detector pair noise at the committed code, estimate from .noise | tt only | n/a | 36.82 (tt) | n/a | uV rms | trim | lna, detector, bias extracted; gain1 schematic |
+<!-- end further -->
+
+## Noise at the slicer
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise at the slicer is an estimate from .noise. The noise bench linearises the listening chain at its operating point for each of the eight trim codes and integrates the noise between out2 and the slicer's reference from 100 kHz to 2 MHz. The detector's mixing of RF noise is left out. The slicer's hysteresis is its rising less its falling threshold as the model_law bench fits them, from the slicer alone under a slow ramp on out2 at each corner. margin_sigma is the falling threshold's 31 mV above vcm_q, less 8 mV of supply ripple and 8 mV of offset, divided by the worst code's noise.
+
+<!-- begin noise, generated by make datasheet -->
+Generated by `make datasheet` (`python3 -m pocwake.datasheet /tmp/ci/build/signoff/pocwake --label 'clean-clone CI run of commit 2454677'`) from the clean-clone CI run of commit 2454677. Rerun it rather than edit between the markers.
+
+| Corner | Noise at the slicer, worst code (mV rms, estimate) | Worst code | Least over the codes (mV rms) | Hysteresis (mV) | Hysteresis / noise | margin_sigma |
+|---|---|---|---|---|---|---|
+| tt | 2.325 | 0 | 2.16 | 40 | 17.2 | 6.453 |
+| ss | 2.08 | 0 | 1.942 | 33 | 15.9 | 7.211 |
+| ff | 2.466 | 0 | 2.286 | 50 | 20.3 | 6.083 |
+<!-- end noise -->
+
+## Verilog-A model
+
+The model in `model/pocwake.va` is continuous and event-free, and its parameters are fitted from block benches at the same corner. The model bench compares it with the transistors on the detector's pseudo-differential 700 kHz amplitude at 403 MHz from -50 to -30 dBm (model_agreement), and the model_law bench gives the square-law range (square_law_range). `make model-sweep` records the conversion curve from -60 to -20 dBm on the model in `doc/model_sweep.md` and `doc/model_sweep.png`. Figures marked (row) are held to a row of the characteristics table. The others are the fitted parameters and the tones that the comparison used.
+
+<!-- begin model, generated by make datasheet -->
+Generated by `make datasheet` (`python3 -m pocwake.datasheet /tmp/ci/build/signoff/pocwake --label 'clean-clone CI run of commit 2454677'`) from the clean-clone CI run of commit 2454677. Rerun it rather than edit between the markers.
+
+| Bench | Netlists |
+|---|---|
+| model | Verilog-A model |
+| model_law | Verilog-A model |
+
+| Figure | Value at tt |
+|---|---|
+| model.* | not produced by this run |
+| model_law.* | not produced by this run |
+<!-- end model -->
+
+## Drawn core
+
+The lna, the detector pair and the bias block are drawn by gdstk scripts in `layout/`. Each has its own configuration (`signoff/lna.toml`, `signoff/detector.toml`, `signoff/bias.toml`) with DRC, LVS and one row on the block alone, and the table gives those runs beside the chain's.
+
+<!-- begin drawn, generated by make datasheet -->
+Generated by `make datasheet` (`python3 -m pocwake.datasheet /tmp/ci/build/signoff/pocwake --label 'clean-clone CI run of commit 2454677'`) from the clean-clone CI run of commit 2454677. Rerun it rather than edit between the markers.
+
+| Block | Area (um2) | Wiring (fF) | DRC | LVS | Own row, worst corner | Verdict |
+|---|---|---|---|---|---|---|
+| lna | 47947 | 2875 | pass | pass | lna_block_gain_950: 19.24244 dB (at least 16) at ff | PASS |
+| detector | 22720 | 493.8 | pass | pass | detector_block_tone: 2.04508 mV (at least 1.2) at ff | PASS |
+| bias | 39399 | 1165 | pass | pass | bias_block_line_min: 3.526888 uA (at least 3.3) at ss | PASS |
+<!-- end drawn -->
+
+## Plots
+
+<!-- begin plots, generated by make datasheet -->
+Generated by `make datasheet` (`python3 -m pocwake.datasheet /tmp/ci/build/signoff/pocwake --label 'clean-clone CI run of commit 2454677'`) from the PNGs in doc/. Rerun it rather than edit between the markers.
+
+![S11 over the band](s11.png)
+
+S11 at rf_in through the DC block and the 300 fF pad at tt, ss and ff, with the band shaded and the -10 dB limit dotted. s11 bench (lna, detector, bias extracted), clean-clone CI run of commit 2454677.
+
+![Wake waveform](wake_403.png)
+
+out2 about vcm_q and the flag at tt with -40 dBm at 403 MHz. cc_short falls at 2 us and flag_en rises at 3 us (dotted). wake_403 bench (lna, detector, bias extracted; gain1, gain2, slicer schematic), clean-clone CI run of commit 2454677.
+
+![Drawn core](layout_core.png)
+
+The drawn lna, detector and bias at one scale, from the GDS files that the clean-clone CI run of commit 2454677 simulated.
+
+![Conversion against trim code](conversion.png)
+
+Conversion against trim code at tt, ss and ff, from the trim bench (`make conversion`, commit 611c24b). The table is `doc/conversion.md`.
+
+Model sweep: `doc/model_sweep.png` is not produced yet (`make model-sweep` writes it).
+<!-- end plots -->
+
+## Open and unmet rows
+
+This table lists every entry of `signoff/pending`, read from the tree when the datasheet was generated, and every row that the run did not meet, with the figures that the run gave.
+
+<!-- begin open, generated by make datasheet -->
+Generated by `make datasheet` (`python3 -m pocwake.datasheet /tmp/ci/build/signoff/pocwake --label 'clean-clone CI run of commit 2454677'`) from the clean-clone CI run of commit 2454677. Rerun it rather than edit between the markers.
+
+| Item | Kind | Status in this run | Figures | Pending reason |
+|---|---|---|---|---|
+| model_agreement | locked row | not measured | not produced by this run | the Verilog-A model of the chain and its model bench are not built yet |
+| sensitivity_46 | stretch row | missed (stretch) | tt 0, ss 10, ff 16 edges | stretch row, printed and gating nothing: with the extracted core, 10 edge errors at ss (smaller lobe of out2 73 mV against a rising threshold of 65 mV) and 16 at ff (75 mV against 81 mV), 0 at tt (80 mV), CI run of commit 2454677; the drawn LNA gives about 3 dB less carrier at 915 MHz than its schematic |
+| square_law_range | stretch row | not measured (stretch) | not produced by this run | not in the pending list |
+| sequencer_leakage_fast_hot | stretch row | not produced by this run | not produced by this run | not in the pending list |
+| model | pending part | no row | none | no Verilog-A model of the chain for OpenVAF, no block benches that fit its parameters, and no model_law bench for the stretch row square_law_range |
+| model_sweep | pending part | no row | none | make model-sweep (conversion curve from -60 to -20 dBm on the model) and make sensitivity need the model |
+| datasheet | pending part | no row | none | no datasheet yet |
+| fault_circuit_model | pending part | no row | none | no planted circuit fault that moves a figure of the model yet |
+<!-- end open -->
+
+## Regenerating
+
+The tables and plots between the markers are generated from one whole `signoff run signoff/pocwake.toml`. Run `make datasheet` after that run, or name another results folder and its label:
+
+```
+make datasheet DATASHEET_RUN=/path/to/build/signoff/pocwake DATASHEET_LABEL="clean-clone CI run of commit abc1234"
+```
+
+Without a label, the run is named after the commit whose files match the inputs that signoff recorded, or as an uncommitted tree. The drawn core's picture is refused unless the GDS files beside the run are those that it simulated.
