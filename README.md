@@ -66,7 +66,7 @@ The model and model_law command benches fit every parameter from block decks at 
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/pocwake.toml` that `.ci/run` made on a clean clone of commit 8090b0f, at tt (1.8 V, 27 C), ss (1.62 V, -20 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The netlist column says where each figure came from. "Extracted core" means the extracted LNA, detector and bias with the schematic gain stages and slicer. The full table, row by row, is `doc/results.md`, where signoff labels every analog row "on the schematic" because some blocks in each bench are still schematics.
+The figures below come from the whole `signoff run signoff/pocwake.toml` that `.ci/run` made on a clean clone of commit 6f9227f, at tt (1.8 V, 27 C), ss (1.62 V, -20 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The netlist column says where each figure came from. "Extracted core" means the extracted LNA, detector and bias with the schematic gain stages and slicer. The full table, row by row, is `doc/results.md`, where signoff labels every analog row "on the schematic" because some blocks in each bench are still schematics.
 
 | Row | Limit | Result, worst corner | Netlist |
 |---|---|---|---|
@@ -90,12 +90,15 @@ The figures below come from the whole `signoff run signoff/pocwake.toml` that `.
 | Slicer noise, estimate from .noise, worst trim code (own row) | at most 3 mV rms | 2.47 mV (ff, code 0) | extracted core |
 | Detector tone at -40 dBm, 403 MHz, committed code (own row) | at least 1.2 mV | 12.4 mV (ff) | extracted core |
 | Committed trim code against the trim bench's choice at tt (own row) | 0 codes | 0 | extracted core |
-| Detector model against transistors | at most 1.5 dB | no model yet | |
+| Detector model against transistors, 700 kHz tone, -50 to -30 dBm at 403 MHz | at most 1.5 dB at tt | 0.91 dB (model 0.9 dB low at -35 dBm) | Verilog-A model against the extracted core |
+| gain1's fitted mid-band gain (own row, guards the planted fault) | 14.5 to 18.5 dB | 16.30 to 16.51 dB | fitted from the schematic gain stages |
+| Square-law range on the model (stretch) | at least 35 dB | 24 dB at tt, missed | Verilog-A model |
+| Sequencer leakage at fast_hot, ff 1.95 V 100 C (stretch, no limit) | none | 871 nW | routed sequencer |
 | Sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 of 7744 checks, 0 of 56 outputs | RTL |
 | Sequencer slack at slow and fast corners, 5% derate | at least 0 | 19.0 ns setup, 0.10 ns hold, 0 route violations | routed sequencer |
-| Sensitivity at -46 dBm, 915 MHz (stretch) | 0 edge errors | 4 at ss, 16 at ff, 0 at tt, missed (10 at ss in the run of 2454677) | extracted core |
+| Sensitivity at -46 dBm, 915 MHz (stretch) | 0 edge errors | 10 at ss, 16 at ff, 0 at tt, missed | extracted core |
 
-The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt. Conversion against code at tt, ss and ff is in `doc/conversion.md`. In the same run lna_out carried 91.7 mV of carrier at 403 MHz and 43.9 mV at 950 MHz at tt, and the smaller lobe at out2 was 502 and 293 mV (wake benches). The least lobe at any corner was 237 mV (950 MHz, ff), against a rising threshold of at most 81 mV above vcm_q. The extracted LNA gives about 3 dB less gain at 950 MHz than its schematic, which is why sensitivity_46 misses at ss and ff. In that run a 950 MHz chain run took 704 s of CPU at 1.38 ms a step, and the whole `.ci/run` took 39 minutes on 8 cores. The chain transients now run at 20 steps a carrier cycle, which moved single figures by at most 3 percent (`doc/design_notes.rst`). The clean-clone `.ci/run` of commit 2454677 then took 29 minutes on 8 cores and ended SIGNOFF OPEN, with model_agreement as its only open row. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
+The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt. The trim bench now simulates the chain's own harness, wire loads included, and still picks code 2. Conversion against code at tt, ss and ff, from the earlier harness, is in `doc/conversion.md`. In the run of 6f9227f lna_out carried 91.3 mV of carrier at 403 MHz and 43.6 mV at 950 MHz at tt, and the smaller lobe at out2 was 501 and 302 mV (wake benches). The least lobe at any corner was 240 mV (950 MHz, ff), against a rising threshold of at most 83 mV above vcm_q (model_law fit). The extracted LNA gives about 3 dB less gain at 950 MHz than its schematic, which is why sensitivity_46 misses at ss and ff. `make sensitivity` finds the transistor sensitivity at -50, -52 and -48 dBm at 403 MHz and -46, -44 and -44 dBm at 915 MHz (tt, ss, ff), within 2 dB of the model's (`doc/sensitivity.md`). A 950 MHz chain run took 572 s of CPU at 1.70 ms a step, and the clean-clone `.ci/run` of 6f9227f took 38 minutes on 8 cores and ended with SIGNOFF PASS on every configuration. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
 
 Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). Every row met there.
 

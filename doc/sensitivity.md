@@ -10,12 +10,12 @@ These are transistor figures, with the LNA, the detector pair and the bias block
 
 | Carrier (MHz) | Corner | Transistors | Model | Model run |
 |---|---|---|---|---|
-| 403 | tt | -50 dBm | -52 dBm | uncommitted tree |
-| 403 | ss | -52 dBm | -52 dBm | uncommitted tree |
-| 403 | ff | -48 dBm | -48 dBm | uncommitted tree |
-| 915 | tt | -46 dBm | -44 dBm | uncommitted tree |
-| 915 | ss | -44 dBm | -44 dBm | uncommitted tree |
-| 915 | ff | -44 dBm | -44 dBm | uncommitted tree |
+| 403 | tt | -50 dBm | -52 dBm | commit 6f9227f |
+| 403 | ss | -52 dBm | -52 dBm | commit 6f9227f |
+| 403 | ff | -48 dBm | -48 dBm | commit 6f9227f |
+| 915 | tt | -46 dBm | -44 dBm | commit 6f9227f |
+| 915 | ss | -44 dBm | -44 dBm | commit 6f9227f |
+| 915 | ff | -44 dBm | -44 dBm | commit 6f9227f |
 
 ## How the search runs
 
