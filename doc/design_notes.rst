@@ -386,6 +386,13 @@ compression the high end near -40 dBm. The diode enters compression at an amplit
 the LNA's 29 dB puts that at -45 dBm at the diode node, so 35 dB would need the pair's noise 11 dB lower. The row
 is left as a listed miss.
 
+One shared reader of printed figures replaced the model's own in commit 67fcb81. It took a figure only where the
+number ended its line, so it missed ngspice's ``.meas`` lines, which end with the time of the measure
+(``out1_high = 7.11e-01 at= 7.54e-06``). The model and model_law benches then found no out1_high, and the
+clean-clone CI run of 67fcb81 failed spec:model_agreement and spec:gain1_fit and so the gain1_feedback_doubled
+fault. The shared reader and the Gauss-Newton and gain-deck clean-ups of that commit were withdrawn, so the
+measurement code is again that of 6f9227f, whose CI run passed.
+
 Trim bench on the chain harness
 -------------------------------
 

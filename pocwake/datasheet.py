@@ -11,8 +11,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import measure
-
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "datasheet.md"
 CONFIG = ROOT / "signoff" / "pocwake.toml"
@@ -28,6 +26,7 @@ LOGIC_BENCHES = {
     "seq_flow": "routed sequencer (OpenROAD, sky130_fd_sc_hd)",
 }
 NOT_PRODUCED = "not produced by this run"
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by the project$", re.M)
 SUBCKT_LINE = re.compile(r"^\.subckt (\w+)", re.M | re.I)
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -132,13 +131,15 @@ def read_report(path):
 
 def read_figures(text, source="log"):
     """Figures printed as 'name = number'. A name printed twice keeps its last value."""
-    try:
-        figures = measure.read_printed(text, source)
-    except measure.MeasureError as error:
-        raise DatasheetError(str(error)) from None
-    for name, value in figures.items():
+    figures = {}
+    for name, word in FIGURE_LINE.findall(text):
+        try:
+            value = float(word)
+        except ValueError:
+            raise DatasheetError(f"{source}: {name} = {word} is not a number") from None
         if not math.isfinite(value):
-            raise DatasheetError(f"{source}: {name} = {value} is not finite")
+            raise DatasheetError(f"{source}: {name} = {word} is not finite")
+        figures[name] = value
     return figures
 
 

@@ -47,23 +47,6 @@ def read_wrdata(path, vectors, complex_values=False):
     return x, values
 
 
-PRINTED = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-def read_printed(text, source="output", repeats=True):
-    """Figures printed as 'name = number', the last of each name unless repeats is false."""
-    figures = {}
-    for name, word in PRINTED.findall(text):
-        try:
-            value = float(word)
-        except ValueError:
-            raise MeasureError(f"{source}: {name} = {word} is not a number") from None
-        if not repeats and name in figures:
-            raise MeasureError(f"{source}: {name} is printed twice")
-        figures[name] = value
-    return figures
-
-
 def read_raw(path):
     """The vectors of an ngspice raw file, binary or ASCII, by lower-case name."""
     path = Path(path)

@@ -36,11 +36,16 @@ def emf(power_dbm):
 
 def figures(text, names):
     """Values printed as 'name = number' in an ngspice log, each required."""
-    printed = measure.read_printed(text)
+    values = {}
     for name in names:
-        if name not in printed or not math.isfinite(printed[name]):
-            raise measure.MeasureError(f"the run printed no finite {name}")
-    return {name: printed[name] for name in names}
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+        if not found:
+            raise measure.MeasureError(f"the run printed no {name}")
+        value = float(found[-1])
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite")
+        values[name] = value
+    return values
 
 
 # Block decks
@@ -130,34 +135,39 @@ def chain_tone_deck(header, netlist, power_dbm, carrier, stop, depth=0.5):
         "write chain.raw pair lna_out rf_in", ".endc", ".end"])
 
 
-def stages(header, netlist, title, rep_source, det_source):
-    """gain1, gain2 and the slicer with its load, fed from the detector's output resistance."""
+def gain_deck(header, netlist):
+    """gain1, gain2 and the slicer from a detector-like source: response and input load."""
+    half = DETECTOR_SOURCE
     return "\n".join([
-        f"* model fit: {title}", header, f".include {netlist}", supplies(),
+        "* model fit: gain stages", header, f".include {netlist}", supplies(),
         bias_lines({"ibias_g1", "ibias_g2", "ibias_slc"}),
-        "vin_dc in_dc 0 0.4", f"vrep rep_src in_dc {rep_source}", f"vdet det_src in_dc {det_source}",
-        f"rrep rep_src rep_out {DETECTOR_SOURCE:g}", f"rdet det_src det_out {DETECTOR_SOURCE:g}",
+        "vin_dc in_dc 0 0.4",
+        "vrep rep_src in_dc dc 0 ac 0.5", "vdet det_src in_dc dc 0 ac 0.5 180",
+        f"rrep rep_src rep_out {half:g}", f"rdet det_src det_out {half:g}",
         "xgain1 det_out rep_out out1 vcm_q ibias_g1 cc_short vdda 0 gain1",
         "xgain2 out1 out2 vcm_q ibias_g2 cc_short vdda 0 gain2",
         "xslicer out2 vcm_q flag enable ibias_slc vdda 0 slicer",
-        "xflag_load flag 0 0 vccd vccd flag_out sky130_fd_sc_hd__buf_2", "cflag_out flag_out 0 20f"])
-
-
-def gain_deck(header, netlist):
-    """The stages' small-signal response and the input load that gain1 puts on the detector."""
-    return "\n".join([
-        stages(header, netlist, "gain stages", "dc 0 ac 0.5", "dc 0 ac 0.5 180"),
+        "xflag_load flag 0 0 vccd vccd flag_out sky130_fd_sc_hd__buf_2", "cflag_out flag_out 0 20f",
         ".control", "set num_threads=1",
         "ac dec 40 1k 100meg",
         "let h1 = (v(out1) - v(vcm_q))/(v(rep_out) - v(det_out))", "let h2 = (v(out2) - v(vcm_q))/(v(out1) - v(vcm_q))",
-        f"let y_in = (v(det_src) - v(det_out))/{DETECTOR_SOURCE:g}/v(det_out)",
+        f"let y_in = (v(det_src) - v(det_out))/{half:g}/v(det_out)",
         "wrdata gain.txt h1 h2 y_in", ".endc", ".end"])
 
 
 def clip_deck(header, netlist):
     """The same stages overdriven by a 700 kHz tone: each output's swing about vcm_q."""
+    half = DETECTOR_SOURCE
     return "\n".join([
-        stages(header, netlist, "gain stages overdriven", f"sin(0 0.15 {MODULATION:g})", f"sin(0 -0.15 {MODULATION:g})"),
+        "* model fit: gain stages overdriven", header, f".include {netlist}", supplies(),
+        bias_lines({"ibias_g1", "ibias_g2", "ibias_slc"}),
+        "vin_dc in_dc 0 0.4",
+        f"vrep rep_src in_dc sin(0 0.15 {MODULATION:g})", f"vdet det_src in_dc sin(0 -0.15 {MODULATION:g})",
+        f"rrep rep_src rep_out {half:g}", f"rdet det_src det_out {half:g}",
+        "xgain1 det_out rep_out out1 vcm_q ibias_g1 cc_short vdda 0 gain1",
+        "xgain2 out1 out2 vcm_q ibias_g2 cc_short vdda 0 gain2",
+        "xslicer out2 vcm_q flag enable ibias_slc vdda 0 slicer",
+        "xflag_load flag 0 0 vccd vccd flag_out sky130_fd_sc_hd__buf_2", "cflag_out flag_out 0 20f",
         ".control", "set num_threads=1", "tran 2n 8u 0 2n",
         "let up1 = v(out1) - v(vcm_q)", "let up2 = v(out2) - v(vcm_q)",
         "meas tran out1_high max up1 from=4u to=8u", "meas tran out1_low min up1 from=4u to=8u",
@@ -198,23 +208,6 @@ def ekv_current(v, slope, threshold, specific, ut):
     return specific * (forward ** 2 - reverse ** 2)
 
 
-def gauss_newton(residual, params, iterations, tolerance):
-    """Parameters that minimise the residual's squares, by Gauss-Newton steps on a numerical Jacobian."""
-    params = np.array(params, float)
-    for _ in range(iterations):
-        base = residual(params)
-        jacobian = np.empty((len(base), len(params)))
-        for index in range(len(params)):
-            shifted = params.copy()
-            shifted[index] += 1e-6
-            jacobian[:, index] = (residual(shifted) - base) / 1e-6
-        delta, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
-        params = params + delta
-        if np.max(np.abs(delta)) < tolerance:
-            break
-    return params
-
-
 def fit_ekv(voltage, current, ut):
     """slope, threshold and specific current that fit log current by least squares (Gauss-Newton)."""
     voltage, current = np.asarray(voltage, float), np.asarray(current, float)
@@ -224,14 +217,22 @@ def fit_ekv(voltage, current, ut):
     threshold = float(voltage[len(voltage) // 2])
     specific = float(current[len(current) // 2])
     params = np.array([slope, threshold, math.log(specific)])
-
-    def residual(p):
-        model = ekv_current(voltage, p[0], p[1], math.exp(p[2]), ut)
-        if np.any(model <= 0):
-            return np.full_like(voltage, 1e3)
-        return np.log(model) - np.log(current)
-
-    params = gauss_newton(residual, params, 100, 1e-10)
+    for _ in range(100):
+        def residual(p):
+            model = ekv_current(voltage, p[0], p[1], math.exp(p[2]), ut)
+            if np.any(model <= 0):
+                return np.full_like(voltage, 1e3)
+            return np.log(model) - np.log(current)
+        base = residual(params)
+        jacobian = np.empty((len(voltage), 3))
+        for index in range(3):
+            shifted = params.copy()
+            shifted[index] += 1e-6
+            jacobian[:, index] = (residual(shifted) - base) / 1e-6
+        delta, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
+        params = params + delta
+        if np.max(np.abs(delta)) < 1e-10:
+            break
     error = np.max(np.abs(residual(params)))
     if not math.isfinite(error) or error > 0.1:
         raise measure.MeasureError(f"the EKV fit misses the diode curve by {error:.3g} in log current")
@@ -293,7 +294,17 @@ def band_pass(frequency, response, centre=MODULATION):
     def residual(p):
         return np.log(np.abs(band_pass_shape(frequency[inside], *np.exp(p)))) - np.log(magnitude[inside])
 
-    params = gauss_newton(residual, params, 50, 1e-9)
+    for _ in range(50):
+        base = residual(params)
+        jacobian = np.empty((len(base), 3))
+        for index in range(3):
+            shifted = params.copy()
+            shifted[index] += 1e-6
+            jacobian[:, index] = (residual(shifted) - base) / 1e-6
+        delta, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
+        params = params + delta
+        if np.max(np.abs(delta)) < 1e-9:
+            break
     error = np.max(np.abs(residual(params)))
     if error > 0.15:
         raise measure.MeasureError(f"the response is no first-order band-pass: {error:.3g} off in log magnitude")

@@ -11,8 +11,6 @@ import sys
 import threading
 from pathlib import Path
 
-from . import measure
-
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/pocwake.toml"
 BENCHES = {915: "wake_915", 403: "wake_403"}
@@ -35,6 +33,7 @@ PAGE = ROOT / "doc/sensitivity.md"
 
 FIELDS = ["carrier_mhz", "corner", "pav_dbm", "status", "edge_errors", "out2_mv", "lna_out_mv", "cpu_s", "commit"]
 MODEL_FIELDS = ["corner", "carrier_mhz", "sensitivity_dbm", "commit"]
+FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class SensitivityError(Exception):
@@ -101,10 +100,15 @@ def outcome(runs, failed=False):
 
 def read_figures(text, needed):
     """Figures printed as 'name = number', each named in needed present and finite."""
-    try:
-        figures = measure.read_printed(text, repeats=False)
-    except measure.MeasureError as error:
-        raise SensitivityError(str(error)) from None
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise SensitivityError(f"{name} = {value} is not a number") from None
+        if name in figures:
+            raise SensitivityError(f"{name} is printed twice")
+        figures[name] = number
     missing = [name for name in needed if name not in figures or not math.isfinite(figures[name])]
     if missing:
         raise SensitivityError(f"no finite {', '.join(missing)} in the output")

@@ -628,15 +628,3 @@ def test_message_end_fails_on_a_dead_flag_or_a_short_run(tmp_path):
     ending_raw(tmp_path / "short.raw", [], end=30e-6)
     assert measure.main(["message_end", "--vdd", "1.8", "--case", str(tmp_path / "short.raw"), "2e-6", "7e-6"]) == 1
     assert measure.main(["message_end", "--vdd", "1.8", "--case", str(tmp_path / "none.raw"), "2e-6", "7e-6"]) == 1
-
-
-def test_read_printed_keeps_the_last_value():
-    text = "gain_db = 16.2\n  noise_mv   =  2.5  \npmax = 1.8e-02 at= 4.8e-06\ngain_db = 16.4\n"
-    assert measure.read_printed(text) == {"gain_db": 16.4, "noise_mv": 2.5}
-
-
-def test_read_printed_refuses_garbled_and_repeated():
-    with pytest.raises(measure.MeasureError):
-        measure.read_printed("gain_db = sixteen\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_printed("gain_db = 1\ngain_db = 2\n", repeats=False)
