@@ -24,7 +24,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: deps $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
 
-build/layout/%.gds: layout/%.py layout/kit.py
+build/layout/%.gds: layout/%.py layout/kit.py ip/%.spice
 	$(PYTHON) layout/$*.py $@
 
 # Extraction with parallel fingers merged, which the chain benches simulate

@@ -134,3 +134,100 @@ The first chain was read as a designer reads it, with short scratch runs of its 
      - The edge windows started at the envelope's minimum, where the chain's delay puts the flag's falls. At tt, 403 MHz and -50 dBm a flag with 18 clean edges counted one error, because a fall landed 8 ns before a boundary.
      - One fixed grid of exactly eight windows at the bench's period, phased from the median phase of the rising edges, with each boundary mid-way through the low interval.
      - ``tests/test_measure.py``: duty drifting from 47 to 53 percent and 30 percent duty give no error, and a missing pulse, a runt, a runt as the first edge and a stuck flag each count errors. A garbled raw file fails.
+
+Review of the drawn core
+------------------------
+
+Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was read again from its netlists and extractions. The reading used short scratch runs built from the CI run's own decks, 20 mismatch samples of the LNA bench, an audit of the model, the measurements and the documents' figures, and checks that the design was never tuned on. A clean-clone CI run of that commit passed every configuration. No limit was eased. E1, E7, E8 and E9 are still open and will be mended together with the baseband's work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 28 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - A strong carrier jams the baseband. With a -20 dBm message at 403 MHz at ss, the flag rose once in four modulation cycles and made its last fall 6.19 us after the message, with one late edge (4.80 us at tt). The carrier steps det_out - rep_out by about -335 mV, gain1 pins out1 at 1.23 V and its inputs leave virtual ground, and out2 stays about 590 mV below vcm_q for 2 us after the start and 655 mV above it for 4.5 us after the end. No row drove more than -40 dBm.
+     - Open, to be mended with the baseband's work. The DC step that reaches the AC-coupled stages will be limited, or recovered from within two modulation cycles, with the gain, noise, high-pass corners and supply rejection left as they are.
+     - Own rows on strong messages at every corner, added with the fix.
+   * - E2
+     - serious
+     - rf_in landed on about 1000 um of thin-oxide lvt gate with no diode. A 2 kV HBM pulse (about 1.3 A) found only the 274 ohm feedback resistor into stage 1's drains, and the chip's route to the pad would trip the antenna rule.
+     - Secondary protection in the LNA cell: a kit diode from rf_in to each supply (diode_pw2nd_05v5 to vssa, diode_pd2nw_05v5 to vdda), drawn with the LNA, which also serve as the antenna diode. They are kept small, because their capacitance loads the match. The primary clamp belongs to the chip's pad.
+     - Rows ``s11`` and ``wake_403``, ``wake_915`` and ``wake_950``, simulated with the diodes. LVS of the LNA (``signoff/lna.toml``). S11 of the ff crossing with res and cap high, recorded in ``doc/crossings.md``.
+   * - E3
+     - serious
+     - The LNA's current and gm1 followed the mismatch of a single 4 by 0.5 um mirror reference, which the headers copied 266 to 1. In 20 mismatch samples, 7 drew more than 2 mA at ff (worst 2.119 mA) and 5 fell below gm1 Rs of 1.5 at ss (worst 1.396). The nominals sat 2 and 4.5 percent from the limits.
+     - The headers take a threshold-referenced bias. Its reference is larger and interdigitated with the header fingers, and the nominals move away from both limits.
+     - Own rows ``lna_current_mismatch`` (``lna_ac.lna_ma`` at ff) and ``lna_gm_rs_mismatch`` (``lna_ac.gm_rs`` at ss), each in 30 mismatch samples.
+   * - E4
+     - moderate
+     - -46 dBm at 915 MHz missed at ss and ff (10 and 16 edge errors, with the smaller lobe of out2 at 72.7 and 74.7 mV), because the drawn LNA gives about 3 dB less carrier there than its schematic. Stage 2 ran at 0.11 mA, and -40 dBm kept only 4 to 6 dB of margin at the top of the band.
+     - Stage 2 runs at about 1.5 times its former current, and the RF wiring is shorter, within the LNA's 2 mA.
+     - Row ``sensitivity_46`` at every corner on the extracted core.
+   * - E5
+     - moderate
+     - The stability row read its least mu, 1.017, at 1 MHz at ff, where the bench's own 100 pF block at lna_out made port 2 reflective. The chip has no block there. The same bench on the extracted LNA of commit 3b7b707 gives 1.0166 at 1 MHz at ff (scratch run).
+     - The row keeps its range, 1 MHz to 20 GHz. Port 2 takes lna_out through 1 uF, port 1 keeps the 100 pF off-chip block and the 300 fF pad, and rf_in, vdda and vssa each come through a bond wire of 1 nH and 0.1 ohm. On the same extracted LNA the bench reads 1.035 at ff, at 12.6 GHz, and S12 at 950 MHz is -48.4 dB (scratch run). S12 rises to about -35 dB only with 4 nH wires.
+     - Row ``lna_stability`` (bench ``lna_stability``, which also prints S12 at 950 MHz).
+   * - E6
+     - moderate
+     - Rows were weaker than their names. The gain rows were read as the LNA's gain, although ``lna_ac`` takes v(lna_out)/v(rf_in) at the pin, about 6 dB above the gain from the source. The detector_tone limit, 1.2 mV, lay ten times below the result (12.355 mV at ff) and guarded nothing. The feedback resistor (2.85 by 1.145 um) was about 40 percent contact resistance, which spreads by 12.5 percent and has no temperature coefficient.
+     - The gain rows state that they run from the rf_in pin to lna_out, loaded by the detector. detector_tone's limit is 6.5 mV, 5.6 dB below the worst corner of the clean-clone CI run of commit 6f9227f (12.355 mV at ff), so a tone halved fails. The feedback resistor is drawn with its body dominant.
+     - Rows ``lna_gain_403`` and ``lna_gain_950`` (bench ``lna_ac``) and ``detector_tone``.
+   * - E7
+     - moderate
+     - vssa and vssd are one ideal node in every bench, and the macro has no guard ring, so nothing shows that the 1 MHz clock, which runs in RUN inside the 100 kHz to 2 MHz baseband, stays out of the flag.
+     - Open, to be mended with the baseband's work. A guard ring goes around the LNA and detector, and the supply bench takes vssa and vssd apart, each through a bond wire, with the sequencer clocking.
+     - The supply bench with the sequencer, added with the fix.
+   * - E8
+     - minor
+     - Some figures in the documents did not come from the run: the README's 1.8 mA while listening (the run gives 1.505 mA), gain1's 15.7 dB (the fit gives 16.30 to 16.51 dB) and the slicer's thresholds as design values. margin_sigma uses the design's 31 mV rather than the fitted fall, which gives about 5.0 sigma at ff rather than 6.08. Tests that assert substrings let "false_edges = 2" match "20", and ``doc/crossings.md`` came from an older commit.
+     - Open, to be mended with the baseband's work. Figures are to come from the run, margin_sigma from the fitted threshold, tests are to assert exact values, and the crossings are to be rerun.
+     - Review of the documents. ``tests/``.
+   * - E9
+     - minor
+     - The model's fit decks retype the detector's device sizes from its netlist, so a resize breaks the fit without a warning. The project also has four readers of printed figures, a listening source block copied into six decks, and a README that repeats the datasheet's tables.
+     - Open, to be mended with the baseband's work. Sizes are to be read from ``ip/``, with one reader, one include, and a README that points to the datasheet.
+     - Rows ``model_agreement`` and ``gain1_fit`` (benches ``model`` and ``model_law``). ``tests/``.
+
+One more reviewer then read the plan's changes for these findings, by hand from the project's own figures, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 28 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - The LNA's current spread 2 to 1 from ss to ff (0.97 to 1.96 mA), because the headers followed the constant-gm line. Holding gm1 Rs of 1.5 at ss and 2 mA at ff in 30 samples left about 0.2 mA at ff for stage 2, its replica and a larger reference, while 3 dB more at 950 MHz needs about 1.5 times stage 2's current.
+     - A constant-gm loop on the feedback resistor's poly was computed and rejected. At a fixed current gm1 is weakest at ff, so a gm1 held in proportion to 1/R still left about 1.9 mA at ff for gm1 Rs of 1.65 at ss. A threshold-referenced current is nearly flat over the corners and leaves margin on both rows, and stage 2 is sized after it, in samples.
+     - Own rows ``lna_current_mismatch`` and ``lna_gm_rs_mismatch``. Row ``sensitivity_46``.
+   * - P2
+     - serious
+     - A passive clamp, or a high-pass path that conducts harder for large steps, cannot bring gain1 back within two cycles at every corner. It needs about 0.5 uA at 0.2 V at ss and -20 C, and a device that gives it leaks about 0.6 uA at zero volts at ff and 85 C, which puts 63 kohm across gain1's 1.8 Mohm and moves its high-pass corner to several MHz.
+     - Open with E1. The recovery must track the corner, for example a window comparator on out1 that closes the existing short switches, or a limit ahead of gain1. It acts alike on both sides and returns no charge into vcm_q. The strong runs start at -35 dBm.
+     - The strong rows of E1.
+   * - P3
+     - moderate
+     - S11's worst case is the ff crossing with res and cap high (-11.3 dB), not ss. 300 fF of diodes would take it to about -10.4 dB.
+     - Diodes of about 150 fF in all, with at least 1 dB of margin on S11 at that crossing.
+     - S11 of that crossing with the diodes, recorded in ``doc/crossings.md``.
+   * - P4
+     - moderate
+     - Reading mu from 10 MHz up would rewrite the locked row's range and still measure the bench, because the low mu came from the bench's block at lna_out.
+     - The range stays 1 MHz to 20 GHz, port 2 goes through 1 uF, and rf_in, vdda and vssa get bond wires (E5).
+     - Row ``lna_stability``.
+   * - P5
+     - moderate
+     - The chain sees the top's wiring only through the inter-block estimates, and 15 fF on lna_out costs 0.8 dB at 950 MHz, which a macro row at 403 MHz would never judge.
+     - The macro's row is the LNA's gain at 950 MHz at lna_out on the macro's extraction. The estimates stay, rewritten from it and checked not to fall below it, and the lna_out pins of the LNA and detector face each other.
+     - The macro's own configuration, which comes with the macro's layout.

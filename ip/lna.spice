@@ -8,13 +8,9 @@ xenable1n en_b rf_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xenable2p en en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenable2n en en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Bias mirror input
-* 5 uA in 4 um is 1.25 uA/um, gm/ID near 12 at L 0.5 (gm/ID table: 10 at 2.25 uA/um)
-xmirror ibias_lna ibias_lna vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * Header gate line
-* The pass gate turns off while rf_en is low, so the pull-up holds the headers off without fighting the bias sink,
-* and the mirror stays at its bias for the next enable.
+* The pass gate turns off while rf_en is low, so the pull-up holds the headers off without fighting the bias sink.
+* The bias line's sink also starts the reference loop below, because it draws current from the headers' diode.
 xpassn ibias_lna en header_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpassp ibias_lna en_b header_gate vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * Vth 0.425 V at ff, 85 C keeps it to picoamperes when off (gm/ID table, pfet_01v8 at L 0.15)
@@ -22,14 +18,53 @@ xpullup header_gate en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * 0.8 pF to vdda holds the headers' VSG through a supply edge
 xgate_cap header_gate vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* Threshold-referenced header bias
+* The headers' current is VGS of bias_n1 over bias_res, so it stays near flat from ss to ff: nfet_01v8_lvt
+* at L 2 and gm/ID 10 has VGS 0.633, 0.693 and 0.568 V at tt, ss and ff (gm/ID table), which follows
+* res_high_po's own spread (+10% ss, -10% ff). The loop runs in lvt devices, since the headers' VSG of
+* 1.17 V at ss (gm/ID table, pfet_01v8 at L 0.5) leaves no room to stack it under the header diode.
+* diode of the loop, 15 uA at 0.5 uA/um: gm/ID near 12 at L 1 (gm/ID table: 10 at 0.743 uA/um)
+xbias_pa loop_g loop_g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.62
+* its copy feeds bias_n1 through a thick-threshold switch on its drain side, so the lvt copy cannot leak
+* while disabled, and the switch's drop does not cut the copy's VSG
+xbias_pb bias_s loop_g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.62
+xbias_sw bias_b en_b bias_s vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 15 uA at 1.9 uA/um, near gm/ID 10 at L 2 (gm/ID table: 10 at 2.24 uA/um)
+xbias_n1 bias_b bias_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22
+* follower into the resistor, at 0.75 uA/um for a low VGS (gm/ID table: 15 at 1.61 uA/um, L 1)
+xbias_n2 loop_g bias_b bias_a vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.62
+* 0.633 V over 15 uA
+xbias_res bias_a vssa vssa sky130_fd_pr__res_high_po w=0.35 l=38
+* copy of bias_n1, 4 times, sinks 60 uA from the header diode
+xbias_out header_gate bias_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=128 l=4 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14
+* header diode, 12 fingers of the headers' 4 um: 65 uA in 48 um, the headers' current density
+xbias_diode header_gate header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+* Loop compensation, 9 pF on its high-impedance node
+xbias_cap0 bias_b vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbias_cap1 bias_b vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbias_cap2 bias_b vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbias_cap3 bias_b vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbias_cap4 bias_b vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Power-down: bias_b low, loop_g high
+xbias_off bias_b en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias_up loop_g en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Start-up: while bias_a is low, start pulls loop_g down
+* two long pull-ups in series hold the sense current under 0.5 uA, as in the bias block
+xstart_up1 start en_b start_m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_up2 start_m en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a quarter of bias_n1: sinks near 4 uA once the loop runs
+xstart_sense start bias_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart_kick loop_g start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_off start en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Current-source headers, fingers of the mirror's 4 um
 * pfet_01v8 at L 0.5, for gm/gds 108 and picoamperes when off (Vth 0.87 V, gm/ID table)
 * 266 fingers: 1.25 mA at tt, at most 1.9 mA at ff
 xheader1 rail1 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1064 l=0.5 nf=266 ad=154.28 as=155.44 pd=1141.1 ps=1149.7
-* 24 fingers: 0.11 mA at tt
-xheader2 rail2 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
-* 6 fingers, a quarter of stage 2's header
-xheader_ref rail_ref header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* 36 fingers: 0.17 mA at tt, 1.5 times the first cut's, for the carrier at 950 MHz
+xheader2 rail2 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=36 ad=20.88 as=22.04 pd=154.4 ps=162.9
+* 9 fingers, a quarter of stage 2's header
+xheader_ref rail_ref header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=9 ad=5.22 as=6.38 pd=38.61 ps=47.19
 
 * Virtual rail decoupling
 * 20 pF in sixteen units, 20 ohm at 400 MHz against 1/gmp of 78 ohm
@@ -54,8 +89,10 @@ xrail2_cap0 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap1 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap2 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap3 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrail2_cap4 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrail2_cap5 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.8 pF, a quarter of stage 2's
-xrail_ref_cap rail_ref vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrail_ref_cap rail_ref vssa sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * Stage 1, matched to 50 ohm by its feedback resistor
 * Both devices are lvt, because at ss their VGS of 0.69 V (n) and 0.66 V (p) leave the header 0.27 V of 1.62 V (gm/ID table).
@@ -63,8 +100,13 @@ xrail_ref_cap rail_ref vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xamp1n stage1_out rf_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=540 l=0.18 nf=60 ad=78.3 as=80.91 pd=557.4 ps=575.98
 * 2.6 uA/um: gm/ID near 9 at L 0.35 (gm/ID table: 10 at 2 uA/um)
 xamp1p stage1_out rf_in rail1 rail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=69.6 as=71.92 pd=497.4 ps=514
-* 274 ohm sets Rin near 50 ohm with gm1 of 36 mS
-xfeedback1 stage1_out rf_in vssa sky130_fd_pr__res_high_po w=2.85 l=1.145
+* Feedback resistor, two strips in parallel, provisional
+xfeedback1a stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
+xfeedback1b stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
+
+* Secondary protection, provisional
+xesd_n vssa rf_in sky130_fd_pr__diode_pw2nd_05v5 area=70e12 perim=38e6
+xesd_p rf_in vdda sky130_fd_pr__diode_pd2nw_05v5 area=120e12 perim=44e6
 
 * Interstage coupling, 3.2 pF in four units, 17 times stage 2's gate capacitance
 xcouple0 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -74,16 +116,16 @@ xcouple3 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Stage 2, self-biased, drives the detector
 * 0.11 mA at 2.2 uA/um: gm/ID near 18 at L 0.35 (gm/ID table: 20 at 1.29 uA/um)
-xamp2n lna_out stage2_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=52 l=0.35 nf=8 ad=7.54 as=9.425 pd=54.32 ps=67.9
+xamp2n lna_out stage2_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=78 l=0.35 nf=12 ad=11.31 as=13.195 pd=80.98 ps=94.47
 * 1.3 uA/um: gm/ID near 11 at L 0.35 (gm/ID table: 10 at 2 uA/um)
-xamp2p lna_out stage2_in rail2 rail2 sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
+xamp2p lna_out stage2_in rail2 rail2 sky130_fd_pr__pfet_01v8_lvt w=132 l=0.35 nf=12 ad=19.14 as=22.33 pd=135.48 ps=158.07
 * 13 kohm, bias only, so stage 1 sees a light load
 xfeedback2 lna_out stage2_in vssa sky130_fd_pr__res_high_po w=0.35 l=12.47
 
 * Replica of stage 2 at a quarter of its current, input held by its own capacitor
 * 2 of stage 2's 8 fingers at its current density (gm/ID table)
-xrefn lna_ref ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=13 l=0.35 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
-xrefp lna_ref ref_in rail_ref rail_ref sky130_fd_pr__pfet_01v8_lvt w=22 l=0.35 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+xrefn lna_ref ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=19.5 l=0.35 nf=3 ad=2.83 as=3.77 pd=20.5 ps=27.16
+xrefp lna_ref ref_in rail_ref rail_ref sky130_fd_pr__pfet_01v8_lvt w=33 l=0.35 nf=3 ad=4.785 as=6.38 pd=34.16 ps=45.16
 * four times stage 2's feedback resistor
 xfeedback_ref lna_ref ref_in vssa sky130_fd_pr__res_high_po w=0.35 l=51.65
 * 0.8 pF, a quarter of the interstage coupling

@@ -1,6 +1,7 @@
 # Layout helpers shared by the blocks
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -30,6 +31,9 @@ CUT = {
 STACK = ["li", "m1", "m2", "m3", "m4"]
 WIDTH = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
 GRID = 0.005
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def snap(value):
@@ -322,3 +326,89 @@ def connect_small(cell, placed):
     ends["g"] = (x_gate - 0.13, y_end - 0.13, x_gate + 0.13, y_end + 0.13)
     ends["b"] = ring_bar(cell, placed)
     return ends
+
+
+def number(text):
+    """Read a SPICE number with its scale suffix."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ValueError(f"unreadable number {text!r}")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+class Instance:
+    """One instance line of a netlist: its nets, its model or subcircuit, and its parameters."""
+
+    def __init__(self, name, nets, model, parameters):
+        self.name = name
+        self.nets = nets
+        self.model = model
+        self.parameters = parameters
+
+    def __getitem__(self, key):
+        return self.parameters[key]
+
+    def get(self, key, default=None):
+        return self.parameters.get(key, default)
+
+
+def read_netlist(path, subcircuit):
+    """Read the instances of one subcircuit from a SPICE file, in file order, keyed by lower-case name."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].rstrip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text.strip() and not text.lstrip().startswith("*"):
+            lines.append(text.strip())
+    instances = {}
+    inside = False
+    for line in lines:
+        words = line.replace(" = ", "=").split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == subcircuit.lower()
+        elif keyword == ".ends":
+            if inside:
+                return instances
+        elif inside and keyword[0] == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            parameters = {}
+            for word in words[1:]:
+                if "=" in word:
+                    name, value = word.split("=", 1)
+                    parameters[name.lower()] = number(value)
+            instances[keyword] = Instance(keyword, [net.lower() for net in plain[:-1]], plain[-1].lower(), parameters)
+    raise ValueError(f"no subcircuit {subcircuit} in {path}")
+
+
+def guard_ring(cell, box, width=0.6):
+    """Draw a p+ substrate ring on a box's outline, contacted to local interconnect and first metal.
+
+    Returns the first-metal boxes of the bottom, right, top and left sides."""
+    x0, y0, x1, y1 = box
+    sides = [(x0, y0, x1, y0 + width), (x1 - width, y0, x1, y1), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1)]
+    for side in sides:
+        sx0, sy0, sx1, sy1 = side
+        rect(cell, "tap", *side)
+        rect(cell, "psdm", sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        rect(cell, "li", *side)
+        rect(cell, "m1", *side)
+    # Keep the cuts off the corners, where the sides overlap
+    for index, (sx0, sy0, sx1, sy1) in enumerate(sides):
+        along_x = index % 2 == 0
+        start, end = (x0 + width + 0.3, x1 - width - 0.3)
+        if not along_x:
+            start, end = (y0 + width + 0.3, y1 - width - 0.3)
+        # Snap each cut's low edge and centre line once, so that every cut stays 0.17 um square
+        middle = snap((sy0 + sy1) / 2 if along_x else (sx0 + sx1) / 2)
+        for name, pitch in (("licon", 0.51), ("mcon", 0.5)):
+            count = int((end - start - 0.17) // pitch) + 1
+            first = (start + end - (count - 1) * pitch - 0.17) / 2
+            for step in range(count):
+                low = snap(first + step * pitch)
+                if along_x:
+                    rect(cell, name, low, middle - 0.085, low + 0.17, middle + 0.085)
+                else:
+                    rect(cell, name, middle - 0.085, low, middle + 0.085, low + 0.17)
+    return sides
