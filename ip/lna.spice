@@ -23,21 +23,23 @@ xgate_cap header_gate vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * at L 2 and gm/ID 10 has VGS 0.633, 0.693 and 0.568 V at tt, ss and ff (gm/ID table), which follows
 * res_high_po's own spread (+10% ss, -10% ff). The loop runs in lvt devices, since the headers' VSG of
 * 1.17 V at ss (gm/ID table, pfet_01v8 at L 0.5) leaves no room to stack it under the header diode.
-* diode of the loop, 15 uA at 0.5 uA/um: gm/ID near 12 at L 1 (gm/ID table: 10 at 0.743 uA/um)
+* diode of the loop, 14 uA at 0.35 uA/um and L 4, as 0.7 uA/um at L 2: gm/ID near 8 (gm/ID table, pfet_01v8_lvt L 2:
+* 10 at 0.325 uA/um); L 4 and 160 um2 a device hold the copy's mismatch under 2 percent
 xbias_pa loop_g loop_g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.62
 * its copy feeds bias_n1 through a thick-threshold switch on its drain side, so the lvt copy cannot leak
 * while disabled, and the switch's drop does not cut the copy's VSG
 xbias_pb bias_s loop_g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.62
 xbias_sw bias_b en_b bias_s vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 15 uA at 1.9 uA/um, near gm/ID 10 at L 2 (gm/ID table: 10 at 2.24 uA/um)
+* 14 uA at 0.43 uA/um and L 4, as 0.86 uA/um at L 2: gm/ID near 15 (gm/ID table, nfet_01v8_lvt L 2: 15 at
+* 0.788 uA/um); 128 um2, interdigitated with bias_out
 xbias_n1 bias_b bias_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22
 * follower into the resistor, at 0.75 uA/um for a low VGS (gm/ID table: 15 at 1.61 uA/um, L 1)
 xbias_n2 loop_g bias_b bias_a vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.62
-* 0.633 V over 15 uA
+* about 0.6 V over 14 uA at tt; the body's 108 squares, not its contacts, set the value
 xbias_res bias_a vssa vssa sky130_fd_pr__res_high_po w=0.35 l=38
-* copy of bias_n1, 4 times, sinks 60 uA from the header diode
+* copy of bias_n1, 4 times, sinks 53 uA from the header diode (5 uA more come from ibias_lna)
 xbias_out header_gate bias_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=128 l=4 nf=32 ad=18.56 as=19.14 pd=146.56 ps=151.14
-* header diode, 12 fingers of the headers' 4 um: 65 uA in 48 um, the headers' current density
+* header diode, 12 fingers of the headers' 4 um: 58 uA in 48 um, the headers' current density of 1.2 uA/um
 xbias_diode header_gate header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * Loop compensation, 9 pF on its high-impedance node
 xbias_cap0 bias_b vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -59,15 +61,15 @@ xstart_off start en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * Current-source headers, fingers of the mirror's 4 um
 * pfet_01v8 at L 0.5, for gm/gds 108 and picoamperes when off (Vth 0.87 V, gm/ID table)
-* 266 fingers: 1.25 mA at tt, at most 1.9 mA at ff
+* 266 fingers: 1.24 mA at tt (operating point of the schematic)
 xheader1 rail1 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1064 l=0.5 nf=266 ad=154.28 as=155.44 pd=1141.1 ps=1149.7
-* 36 fingers: 0.17 mA at tt, 1.5 times the first cut's, for the carrier at 950 MHz
-xheader2 rail2 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=144 l=0.5 nf=36 ad=20.88 as=22.04 pd=154.4 ps=162.9
-* 9 fingers, a quarter of stage 2's header
-xheader_ref rail_ref header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=9 ad=5.22 as=6.38 pd=38.61 ps=47.19
+* 48 fingers: 0.22 mA at tt, twice the first cut's, for the carrier at 915 and 950 MHz
+xheader2 rail2 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29.0 pd=205.9 ps=214.4
+* 12 fingers, a quarter of stage 2's header: 55 uA at tt
+xheader_ref rail_ref header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * Virtual rail decoupling
-* 20 pF in sixteen units, 20 ohm at 400 MHz against 1/gmp of 78 ohm
+* 20 pF in sixteen units, 20 ohm at 400 MHz against 1/gmp of 89 ohm
 xrail1_cap0 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrail1_cap1 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrail1_cap2 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -84,14 +86,15 @@ xrail1_cap12 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrail1_cap13 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrail1_cap14 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrail1_cap15 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 7.2 pF, 55 ohm at 400 MHz against 1/gmp of 790 ohm
+* 10.8 pF in six units, 37 ohm at 400 MHz against 1/gmp of 640 ohm
 xrail2_cap0 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap1 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap2 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap3 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap4 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap5 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 1.8 pF, a quarter of stage 2's
+* 2.6 pF, near a quarter of stage 2's; layout/lna.py draws it as two equal squares, since the
+* kit's generator stops at 30 um a side
 xrail_ref_cap rail_ref vssa sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * Stage 1, matched to 50 ohm by its feedback resistor
@@ -100,32 +103,36 @@ xrail_ref_cap rail_ref vssa sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xamp1n stage1_out rf_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=540 l=0.18 nf=60 ad=78.3 as=80.91 pd=557.4 ps=575.98
 * 2.6 uA/um: gm/ID near 9 at L 0.35 (gm/ID table: 10 at 2 uA/um)
 xamp1p stage1_out rf_in rail1 rail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=69.6 as=71.92 pd=497.4 ps=514
-* Feedback resistor, two strips in parallel, provisional
-xfeedback1a stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
-xfeedback1b stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
+* Feedback resistor, two strips of 1 square in parallel, about 198 ohm at tt, of which the body is
+* about 82 percent, so the poly's own spread and temperature coefficient set it, not the contacts
+xfeedback1a stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=5.7
+xfeedback1b stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=5.7
 
-* Secondary protection, provisional
+* Secondary protection behind the pad's primary clamp: a kit diode to each rail, about 130 fF in all at
+* zero bias, which S11 at ff with res and cap high still carries with 1.5 dB to spare
 xesd_n vssa rf_in sky130_fd_pr__diode_pw2nd_05v5 area=70e12 perim=38e6
 xesd_p rf_in vdda sky130_fd_pr__diode_pd2nw_05v5 area=120e12 perim=44e6
 
-* Interstage coupling, 3.2 pF in four units, 17 times stage 2's gate capacitance
+* Interstage coupling, 3.2 pF in four units, 27 times stage 2's gate capacitance of 0.12 pF
 xcouple0 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcouple1 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcouple2 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcouple3 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Stage 2, self-biased, drives the detector
-* 0.11 mA at 2.2 uA/um: gm/ID near 18 at L 0.35 (gm/ID table: 20 at 1.29 uA/um)
-xamp2n lna_out stage2_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=78 l=0.35 nf=12 ad=11.31 as=13.195 pd=80.98 ps=94.47
-* 1.3 uA/um: gm/ID near 11 at L 0.35 (gm/ID table: 10 at 2 uA/um)
-xamp2p lna_out stage2_in rail2 rail2 sky130_fd_pr__pfet_01v8_lvt w=132 l=0.35 nf=12 ad=19.14 as=22.33 pd=135.48 ps=158.07
+* Its own drain and gate capacitance, not the detector's 43 fF, loads lna_out at 915 MHz, so the devices
+* run at a high current density for speed rather than at the best gm/ID: 0.22 mA at 8.5 uA/um, gm/ID near 12
+* and fT near 9 GHz at L 0.35 (gm/ID table: 10 at 13.9 uA/um, 15 at 4.98 uA/um)
+xamp2n lna_out stage2_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
+* 5 uA/um: gm/ID near 8 at L 0.35 (gm/ID table: 5 at 11.7 uA/um, 10 at 2 uA/um)
+xamp2p lna_out stage2_in rail2 rail2 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 * 13 kohm, bias only, so stage 1 sees a light load
 xfeedback2 lna_out stage2_in vssa sky130_fd_pr__res_high_po w=0.35 l=12.47
 
 * Replica of stage 2 at a quarter of its current, input held by its own capacitor
-* 2 of stage 2's 8 fingers at its current density (gm/ID table)
-xrefn lna_ref ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=19.5 l=0.35 nf=3 ad=2.83 as=3.77 pd=20.5 ps=27.16
-xrefp lna_ref ref_in rail_ref rail_ref sky130_fd_pr__pfet_01v8_lvt w=33 l=0.35 nf=3 ad=4.785 as=6.38 pd=34.16 ps=45.16
+* 1 of stage 2's 4 fingers at its current density (gm/ID table)
+xrefn lna_ref ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.35 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xrefp lna_ref ref_in rail_ref rail_ref sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 * four times stage 2's feedback resistor
 xfeedback_ref lna_ref ref_in vssa sky130_fd_pr__res_high_po w=0.35 l=51.65
 * 0.8 pF, a quarter of the interstage coupling
