@@ -63,10 +63,10 @@ xstart_off start en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * pfet_01v8 at L 0.5, for gm/gds 108 and picoamperes when off (Vth 0.87 V, gm/ID table)
 * 266 fingers: 1.24 mA at tt (operating point of the schematic)
 xheader1 rail1 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=1064 l=0.5 nf=266 ad=154.28 as=155.44 pd=1141.1 ps=1149.7
-* 48 fingers: 0.22 mA at tt, twice the first cut's, for the carrier at 915 and 950 MHz
-xheader2 rail2 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29.0 pd=205.9 ps=214.4
-* 12 fingers, a quarter of stage 2's header: 55 uA at tt
-xheader_ref rail_ref header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+* 52 fingers: 0.24 mA at tt, twice the first cut's, for the carrier at 915 and 950 MHz
+xheader2 rail2 header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=208 l=0.5 nf=52 ad=30.16 as=31.32 pd=223.0 ps=231.6
+* 13 fingers, a quarter of stage 2's header: 59 uA at tt
+xheader_ref rail_ref header_gate vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=13 ad=7.54 as=8.7 pd=55.77 ps=64.35
 
 * Virtual rail decoupling
 * 20 pF in sixteen units, 20 ohm at 400 MHz against 1/gmp of 89 ohm
@@ -86,7 +86,7 @@ xrail1_cap12 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrail1_cap13 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrail1_cap14 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrail1_cap15 rail1 vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 10.8 pF in six units, 37 ohm at 400 MHz against 1/gmp of 640 ohm
+* 10.8 pF in six units, 37 ohm at 400 MHz against 1/gmp of 720 ohm
 xrail2_cap0 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap1 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrail2_cap2 rail2 vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -103,36 +103,36 @@ xrail_ref_cap rail_ref vssa sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xamp1n stage1_out rf_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=540 l=0.18 nf=60 ad=78.3 as=80.91 pd=557.4 ps=575.98
 * 2.6 uA/um: gm/ID near 9 at L 0.35 (gm/ID table: 10 at 2 uA/um)
 xamp1p stage1_out rf_in rail1 rail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=60 ad=69.6 as=71.92 pd=497.4 ps=514
-* Feedback resistor, two strips of 1 square in parallel, about 198 ohm at tt, of which the body is
-* about 82 percent, so the poly's own spread and temperature coefficient set it, not the contacts
-xfeedback1a stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=5.7
-xfeedback1b stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=5.7
+* Feedback resistor, two strips of 1.1 squares in parallel, about 218 ohm at tt, of which the body is
+* about 83 percent, so the poly's own spread and temperature coefficient set it, not the contacts
+xfeedback1a stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
+xfeedback1b stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
 
 * Secondary protection behind the pad's primary clamp: a kit diode to each rail, about 130 fF in all at
-* zero bias, which S11 at ff with res and cap high still carries with 1.5 dB to spare
+* zero bias, which S11 at ff with res and cap high still carries with 1.9 dB to spare
 xesd_n vssa rf_in sky130_fd_pr__diode_pw2nd_05v5 area=70e12 perim=38e6
 xesd_p rf_in vdda sky130_fd_pr__diode_pd2nw_05v5 area=120e12 perim=44e6
 
-* Interstage coupling, 3.2 pF in four units, 27 times stage 2's gate capacitance of 0.12 pF
+* Interstage coupling, 3.2 pF in four units, 40 times stage 2's gate capacitance of 81 fF
 xcouple0 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcouple1 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcouple2 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcouple3 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Stage 2, self-biased, drives the detector
-* Its own drain and gate capacitance, not the detector's 43 fF, loads lna_out at 915 MHz, so the devices
-* run at a high current density for speed rather than at the best gm/ID: 0.22 mA at 8.5 uA/um, gm/ID near 12
-* and fT near 9 GHz at L 0.35 (gm/ID table: 10 at 13.9 uA/um, 15 at 4.98 uA/um)
-xamp2n lna_out stage2_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
-* 5 uA/um: gm/ID near 8 at L 0.35 (gm/ID table: 5 at 11.7 uA/um, 10 at 2 uA/um)
-xamp2p lna_out stage2_in rail2 rail2 sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+* Its own drain and gate capacitance loads lna_out as much as the drawn detector's 43 fF at 915 MHz, so the devices
+* run at a high current density for speed rather than at the best gm/ID: 0.24 mA at 12 uA/um and L 0.25,
+* gm/ID near 12 in the operating point, above the gm/ID table's L 0.35 row (10 at 13.9 uA/um, fT 12 GHz)
+xamp2n lna_out stage2_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 8 uA/um: gm/ID near 6 at L 0.35, the lvt PMOS's shortest (gm/ID table: 5 at 11.7 uA/um, 10 at 2 uA/um)
+xamp2p lna_out stage2_in rail2 rail2 sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 * 13 kohm, bias only, so stage 1 sees a light load
 xfeedback2 lna_out stage2_in vssa sky130_fd_pr__res_high_po w=0.35 l=12.47
 
 * Replica of stage 2 at a quarter of its current, input held by its own capacitor
 * 1 of stage 2's 4 fingers at its current density (gm/ID table)
-xrefn lna_ref ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.35 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xrefp lna_ref ref_in rail_ref rail_ref sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xrefn lna_ref ref_in vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrefp lna_ref ref_in rail_ref rail_ref sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * four times stage 2's feedback resistor
 xfeedback_ref lna_ref ref_in vssa sky130_fd_pr__res_high_po w=0.35 l=51.65
 * 0.8 pF, a quarter of the interstage coupling
