@@ -447,6 +447,120 @@ The flow's fast corner reports 30.4 nW, while OpenSTA alone on the same final ne
 ff_n40C_1v95 library reports 0.66 nW. The slow corner agrees (467 nW both ways), and so does fast_hot within
 3 percent (871 and 898 nW). The cause was not found. It does not change the worst figure.
 
+LNA bias under mismatch
+-----------------------
+
+The first threshold-referenced loop copied its current into the header diode through an NMOS that sat in series
+with that diode. At ss the stack needed the headers' VSG of 1.17 V and the NMOS's VGS of 0.69 V, more than the
+1.62 V supply, so bias_b ran to the rail and the LNA drew 0.956 mA. The loop now runs in lvt devices, and an NMOS
+mirror (bias_out) sinks its copy from the header diode.
+
+The loop's enable switch first sat at the source of the PMOS copy, where its drop cut the copy's VSG: bias_n1 got
+8.7 of the 12.2 uA of the loop's diode at tt. The switch now sits on the copy's drain side.
+
+At ss the PMOS copy ran at 0.25 V of VSD and lost 13 percent of its current. The follower bias_n2 is now 40 um
+wide at L 0.5, which lowers its VGS, and the loop's PMOS devices are 4 um long.
+
+With the loop's devices at L 1 the LNA's current had a sigma of 2.9 percent in 30 mismatch samples at ff. At L 4,
+with bias_n1 and bias_out interdigitated, it is 1.9 percent.
+
+The loop rang when the LNA was enabled, and lna_out had not settled 7 us later at ss. 9 pF of MIM on bias_b, the
+loop's high-impedance node, damps it. startup gave 0.77 us for the LNA at ss on the extracted core (signoff sim,
+bench startup, commit 9da6e1f).
+
+A constant-gm loop on the feedback resistor's poly was sized by hand and then with an ideal sink in place of the
+loop (scratch lna_ac runs on the schematic, on the working tree that became commit 923ed7b). gm1 is weakest at ff
+for a given current, so a gm1 held in proportion to 1/R needs about 1.9 mA at ff for gm1 Rs of 1.65 at ss, which
+leaves no room for mismatch. The sink current against LNA current (mA) and gm1 Rs:
+
+=====  ===========  ===========  ===========
+Sink   tt           ss           ff
+=====  ===========  ===========  ===========
+4 uA   1.149, 1.57  1.092, 1.73  1.197, 1.37
+5 uA   1.431, 1.88  1.359, 2.07  1.489, 1.65
+6 uA   1.711, 2.17  1.623, 2.38  1.780, 1.91
+7 uA   1.990, 2.45  1.884, 2.68  2.069, 2.15
+=====  ===========  ===========  ===========
+
+res_high_po moves by +9.7 percent at ss and -10.5 percent at ff in these decks, which is the spread that the
+threshold reference VGS/R follows, so the current is nearly flat. On the extracted core of commit b268f93 (signoff sim, bench
+lna_ac) it is 1.386, 1.625 and 1.840 mA at ss, tt and ff.
+
+Input protection and S11
+------------------------
+
+The first diodes were given with area=4e12, which an AC run of the LNA showed as about 7.5 fF in all, far below
+the 150 fF planned. They are now area 70e12 (diode_pw2nd_05v5) and 120e12 (diode_pd2nw_05v5), about 130 fF in all
+at zero bias.
+
+With the diodes and the feedback strips at 8.4 um, S11 at the ff crossing with res and cap high was -10.0 dB on
+the schematic. The input's parallel resistance there rises to about 78 ohm at 950 MHz, because the loop gain falls,
+while the susceptance is fixed, so a smaller resistor helps. Strips of 7.1 and 6.4 um gave -11.13 and -11.95 dB on
+the schematic. The extraction took that crossing to -10.78 dB at 6.4 um, and 5.7 um gave -11.48 dB (signoff sim
+with signoff/crossings/ff_passives_high.toml, working tree of 923ed7b). Once stage 2 was made smaller (below), its
+lighter load on stage1_out raised stage 1's loop gain, and the strips went back to 6.4 um for gain: the crossing
+reads -11.96 dB on the extraction (signoff sim, bench s11, commit b268f93).
+
+Stage 2 and the top of the band
+-------------------------------
+
+sensitivity_46 (-46 dBm at 915 MHz, at most 0 edge errors) on the extracted core, signoff sim, bench sens_46:
+
+========================================================  ===========  ===========  ===========
+Design                                                    tt           ss           ff
+========================================================  ===========  ===========  ===========
+Before: stage 2 at 0.11 mA (clean-clone CI run, 6f9227f)  0, 80.2 mV   10, 72.7 mV  16, 74.7 mV
+1: stage 2 at 1.5 times, 78/132 um, threshold bias        0, 90.7 mV   0, 121.9 mV  16, 45.4 mV
+2: stage 2 at 26/44 um and 48 fingers, strips 5.7 um      0, 159.9 mV  not run      16, 80.7 mV
+3: stage 2 at 20/30 um, n at L 0.25, 52 fingers, 6.4 um   RESULT_TT    RESULT_SS    RESULT_FF
+========================================================  ===========  ===========  ===========
+
+Each cell gives the edge errors and the smaller lobe of out2 about vcm_q. Rows 1 and 2 ran on the trees of
+commits 923ed7b and 9da6e1f (row 2 on a layout with the replica's header well too close to stage 2's, fixed in
+9da6e1f without touching the signal path).
+
+The first attempt kept the current density of the old stage 2 and scaled it by 1.5. At ff it lost carrier: the
+threshold bias holds the LNA near 1.75 mA there, where the old constant-gm line gave 1.96 mA, and stage 1's gain
+fell with it (gain at 950 MHz from the pin 20.3 dB at ff on the extraction of 923ed7b, against 24.1 dB on that of 04e3d04). An AC run of the extracted LNA
+at ff showed stage 2 losing 6 dB from 100 to 900 MHz, and its load was mostly its own devices: the drawn detector
+presents 43 fF at lna_out (23 fF on the schematic), the LNA's wiring 15 fF, while the devices' own drain and gate
+capacitance was about 150 fF. More width at the same density therefore bought little. Stage 2 at a third of the
+width and a higher density (second attempt) gave 2.3 dB more at ff in a schematic sweep at the same current, and the
+extraction moved lna_out at 915 MHz from 16.4 to 22.2 mV. The upper lobe at ff, 80.7 mV, still did not reach the
+slicer's rising threshold, which lies near 83 mV above vcm_q at ff.
+
+The third attempt shortened stage 2's NMOS to 0.25 um at 20 um, narrowed its PMOS to 30 um, gave its header 52
+fingers (0.24 mA at tt) and returned the feedback strips to 6.4 um. A schematic sweep at ff gave, from rf_in to
+lna_out at 915 MHz:
+
+=======================================  ======  ========
+Stage 2 (n, p, header), strips           I (mA)  Gain (dB)
+=======================================  ======  ========
+26/0.35, 44, 48 fingers, 5.7 um          1.82    26.27
+26/0.35, 44, 48 fingers, 6.4 um          1.82    26.78
+26/0.35, 44, 48 fingers, 7.1 um          1.82    27.45
+20/0.25, 36, 48 fingers, 6.4 um          1.82    27.28
+20/0.25, 30, 52 fingers, 6.4 um          1.84    27.64
+20/0.25, 36, 56 fingers, 6.4 um          1.86    27.68
+=======================================  ======  ========
+
+Strips of 7.1 um would leave S11 at the hot fast crossing with less than 1 dB to spare, and 56 fingers would bring
+the ff current within 3 percent of 2 mA in samples, so the fifth line was taken. On the extraction the gain at
+950 MHz at ff rose from 23.9 to 25.5 dB (lna_ac, commits 9da6e1f and b268f93).
+
+Drawn LNA
+---------
+
+The guard ring's contact cuts were placed at positions that were not on the manufacturing grid, and KLayout gave
+140 ct.1_b errors. The cut positions are now snapped once, at the first cut and at each step.
+
+The via stack of the p diode's cathode came 0.27 um from the wide anode pad (m1.3ab and met1.3b). Its hook now
+grows downward, away from the pad.
+
+After stage 2 was narrowed, the replica's header rows, wider than its one-finger PMOS, came 0.58 um from stage 2's
+header well (nwell.2a), and the vdda strap over them came 0.04 um from the ref_in strap (met3.2). The replica's
+column now moves right until its header rows clear both.
+
 Shared sizing rules
 -------------------
 

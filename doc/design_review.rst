@@ -138,7 +138,7 @@ The first chain was read as a designer reads it, with short scratch runs of its 
 Review of the drawn core
 ------------------------
 
-Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was read again from its netlists and extractions. The reading used short scratch runs built from the CI run's own decks, 20 mismatch samples of the LNA bench, an audit of the model, the measurements and the documents' figures, and checks that the design was never tuned on. A clean-clone CI run of that commit passed every configuration. No limit was eased. E1, E7, E8 and E9 are still open and will be mended together with the baseband's work.
+Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was read again from its netlists and extractions. The reading used short scratch runs built from the CI run's own decks, 20 mismatch samples of the LNA bench, and a reading of the model, the measurements and the documents' figures. A clean-clone CI run of that commit passed every configuration. No limit was eased. E1, E7, E8 and E9 are still open and will be mended together with the baseband's work.
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +157,17 @@ Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was re
    * - E2
      - serious
      - rf_in landed on about 1000 um of thin-oxide lvt gate with no diode. A 2 kV HBM pulse (about 1.3 A) found only the 274 ohm feedback resistor into stage 1's drains, and the chip's route to the pad would trip the antenna rule.
-     - Secondary protection in the LNA cell: a kit diode from rf_in to each supply (diode_pw2nd_05v5 to vssa, diode_pd2nw_05v5 to vdda), drawn with the LNA, which also serve as the antenna diode. They are kept small, because their capacitance loads the match. The primary clamp belongs to the chip's pad.
+     - Secondary protection in the LNA cell: a kit diode from rf_in to each supply (diode_pw2nd_05v5 to vssa, diode_pd2nw_05v5 to vdda), drawn with the LNA, which also serve as the antenna diode. They come to about 130 fF at zero bias, and the feedback resistor was retuned so that S11 at the ff crossing with res and cap high keeps more than 1 dB of margin. The primary clamp belongs to the chip's pad, and the datasheet states what the macro assumes of it.
      - Rows ``s11`` and ``wake_403``, ``wake_915`` and ``wake_950``, simulated with the diodes. LVS of the LNA (``signoff/lna.toml``). S11 of the ff crossing with res and cap high, recorded in ``doc/crossings.md``.
    * - E3
      - serious
      - The LNA's current and gm1 followed the mismatch of a single 4 by 0.5 um mirror reference, which the headers copied 266 to 1. In 20 mismatch samples, 7 drew more than 2 mA at ff (worst 2.119 mA) and 5 fell below gm1 Rs of 1.5 at ss (worst 1.396). The nominals sat 2 and 4.5 percent from the limits.
-     - The headers take a threshold-referenced bias. Its reference is larger and interdigitated with the header fingers, and the nominals move away from both limits.
+     - The headers take a threshold-referenced bias, VGS of an lvt NMOS over a res_high_po resistor, whose spread follows the resistor's, so the current stays near flat from ss to ff. The loop's devices are 4 um long and its output mirror is interdigitated with its input, which brings the current's sigma to about 1.5 percent. ``doc/design_notes.rst`` (LNA bias under mismatch) gives the figures.
      - Own rows ``lna_current_mismatch`` (``lna_ac.lna_ma`` at ff) and ``lna_gm_rs_mismatch`` (``lna_ac.gm_rs`` at ss), each in 30 mismatch samples.
    * - E4
      - moderate
      - -46 dBm at 915 MHz missed at ss and ff (10 and 16 edge errors, with the smaller lobe of out2 at 72.7 and 74.7 mV), because the drawn LNA gives about 3 dB less carrier there than its schematic. Stage 2 ran at 0.11 mA, and -40 dBm kept only 4 to 6 dB of margin at the top of the band.
-     - Stage 2 runs at about 1.5 times its former current, and the RF wiring is shorter, within the LNA's 2 mA.
+     - Stage 2 runs at twice its former current, at a high current density (NMOS 20 um at L 0.25, PMOS 30 um), because its own capacitance, not the detector, loads lna_out. The LNA stays within 2 mA at ff in 30 samples. Three designs were run on the extraction; ``doc/design_notes.rst`` (Stage 2 and the top of the band) gives each.
      - Row ``sensitivity_46`` at every corner on the extracted core.
    * - E5
      - moderate
@@ -177,7 +177,7 @@ Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was re
    * - E6
      - moderate
      - Rows were weaker than their names. The gain rows were read as the LNA's gain, although ``lna_ac`` takes v(lna_out)/v(rf_in) at the pin, about 6 dB above the gain from the source. The detector_tone limit, 1.2 mV, lay ten times below the result (12.355 mV at ff) and guarded nothing. The feedback resistor (2.85 by 1.145 um) was about 40 percent contact resistance, which spreads by 12.5 percent and has no temperature coefficient.
-     - The gain rows state that they run from the rf_in pin to lna_out, loaded by the detector. detector_tone's limit is 6.5 mV, 5.6 dB below the worst corner of the clean-clone CI run of commit 6f9227f (12.355 mV at ff), so a tone halved fails. The feedback resistor is drawn with its body dominant.
+     - The gain rows state that they run from the rf_in pin to lna_out, loaded by the detector. detector_tone's limit is 6.5 mV, 5.6 dB below the worst corner of the clean-clone CI run of commit 6f9227f (12.355 mV at ff), so a tone halved fails. The feedback resistor is two strips of 5.73 by 6.4 um in parallel, about 218 ohm at tt, of which the body is about 83 percent.
      - Rows ``lna_gain_403`` and ``lna_gain_950`` (bench ``lna_ac``) and ``detector_tone``.
    * - E7
      - moderate

@@ -10,7 +10,7 @@ Pocwake is an always-listening wake-up receiver hard macro on SKY130 for a medic
  sequencer (1 MHz) ── bias_en, rf_en, cc_short, flag_en
 ```
 
-The LNA is two current-reuse inverter stages with resistive shunt feedback, matched to 50 ohm without coils. Each stage takes its current from a PMOS header mirrored from the bias block. The detector is a diode-connected nfet_01v8_lvt in weak inversion, AC-coupled from the LNA and held by a current that the 3-bit trim code sets (1.875 to 6.25 uA a side). Its matched replica is fed from lna_ref, a quarter-scale copy of the LNA's second stage that carries no carrier, so supply and bias disturbances reach both detectors alike. gain1 amplifies the difference of the two detector outputs by 15.7 dB, gain2 inverts with another 20 dB, and the slicer compares out2 with a reference lifted above vcm_q. The slicer falls at vcm_q + 31 mV and rises 33 to 49 mV higher, so the whole window lies above vcm_q and the undershoot at the end of a message leaves the flag low. The flag is the slicer's output gated by an armed latch, which sets on the first falling slicer edge after flag_en rises, so unblanking never makes a runt.
+The LNA is two current-reuse inverter stages with resistive shunt feedback, matched to 50 ohm without coils. Each stage takes its current from a PMOS header, biased by a loop inside the LNA that sets the threshold voltage of an lvt NMOS across a poly resistor, so the current stays near flat over the corners. Two kit diodes on rf_in are the secondary input protection, behind the chip pad's primary clamp. The detector is a diode-connected nfet_01v8_lvt in weak inversion, AC-coupled from the LNA and held by a current that the 3-bit trim code sets (1.875 to 6.25 uA a side). Its matched replica is fed from lna_ref, a quarter-scale copy of the LNA's second stage that carries no carrier, so supply and bias disturbances reach both detectors alike. gain1 amplifies the difference of the two detector outputs by 15.7 dB, gain2 inverts with another 20 dB, and the slicer compares out2 with a reference lifted above vcm_q. The slicer falls at vcm_q + 31 mV and rises 33 to 49 mV higher, so the whole window lies above vcm_q and the undershoot at the end of a message leaves the flag low. The flag is the slicer's output gated by an armed latch, which sets on the first falling slicer edge after flag_en rises, so unblanking never makes a runt.
 
 ## Pins
 
