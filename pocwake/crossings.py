@@ -30,9 +30,14 @@ def bench_run(bench, corner):
 
 
 def summary(bench, corner, code, lines):
+    """The run's figures and row verdicts, or why it failed.
+
+    signoff sim exits with 1 when a row misses. That run still measured, so its figures stand beside the missed row;
+    an exit of 1 with no missed row, any other exit, or no figures at all is a failed run."""
     figures = [line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} {corner}:")]
     rows = [line[4:] for line in lines if line.startswith("row ")]
-    if code != 0 or not figures:
+    missed = any(", missed " in row for row in rows)
+    if not (code == 0 or (code == 1 and missed)) or not figures:
         failure = next((line for line in lines if "rror" in line or "fail" in line.lower()), "no figures printed")
         return f"run failed (exit {code}): {failure}", rows
     return "; ".join(figures), rows
