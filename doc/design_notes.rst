@@ -486,6 +486,34 @@ res_high_po moves by +9.7 percent at ss and -10.5 percent at ff in these decks, 
 threshold reference VGS/R follows, so the current is nearly flat. On the extracted core of commit b268f93 (signoff sim, bench
 lna_ac) it is 1.386, 1.625 and 1.840 mA at ss, tt and ff.
 
+LNA bias at the hot crossings with res high
+-------------------------------------------
+
+``make crossings`` on commit b3ca30a (``doc/crossings.md``) finds lna_gm_rs missed at the two hot crossings with res
+and cap high: gm1 Rs is 1.405 at ss_hot (1.377 mA) and 1.403 at ff_passives_high (1.440 mA), against at least 1.5.
+S11 there is -13.45 and -11.96 dB, and the other benches of the page meet their rows. The currents at the corners
+and crossings (lna_ac, extracted core) are:
+
+==================  ======  =====
+Corner              I (mA)  gm Rs
+==================  ======  =====
+ss (cold, res high)  1.386  1.858
+ss_passives_low      1.809  2.302
+ff_cold_low          1.740  2.187
+ff (hot, res low)    1.840  1.697
+ss_hot               1.377  1.405
+ff_passives_high     1.440  1.403
+==================  ======  =====
+
+The current follows the resistor's corner, about 12.5 percent each way, and hardly the transistors' or the
+temperature, while gm1 per mA follows the temperature: about 1.3 per mA cold and 1.0 per mA hot. At 85 C gm1 Rs of
+1.5 with the 4.5 percent of mismatch at three sigma needs about 1.58 mA with res high, and the same reference then
+gives 1.58 / 0.78, about 2.03 mA, with res low, above the 2 mA limit. Every reference in proportion to 1/R has this
+ratio, the bias block's constant-gm line too (4.04 to 6.26 uA, and 0.78 between the res corners), because the kit
+moves every resistor type together at the res corners. Holding both needs a reference free of the resistor's spread,
+such as a trimmed one or a switched-capacitor constant-gm loop, which this design does not have. The case is listed
+in ``signoff/pending`` with these figures.
+
 Input protection and S11
 ------------------------
 

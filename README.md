@@ -100,7 +100,7 @@ The figures below come from the whole `signoff run signoff/pocwake.toml` that `.
 
 The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt. The trim bench now simulates the chain's own harness, wire loads included, and still picks code 2. Conversion against code at tt, ss and ff, from the earlier harness, is in `doc/conversion.md`. In the run of 6f9227f lna_out carried 91.3 mV of carrier at 403 MHz and 43.6 mV at 950 MHz at tt, and the smaller lobe at out2 was 501 and 302 mV (wake benches). The least lobe at any corner was 240 mV (950 MHz, ff), against a rising threshold of at most 83 mV above vcm_q (model_law fit). The extracted LNA gives about 3 dB less gain at 950 MHz than its schematic, which is why sensitivity_46 misses at ss and ff. `make sensitivity` finds the transistor sensitivity at -50, -52 and -48 dBm at 403 MHz and -46, -44 and -44 dBm at 915 MHz (tt, ss, ff), within 2 dB of the model's (`doc/sensitivity.md`). A 950 MHz chain run took 572 s of CPU at 1.70 ms a step, and the clean-clone `.ci/run` of 6f9227f took 38 minutes on 8 cores and ended with SIGNOFF PASS on every configuration. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
 
-Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). Every row met there.
+Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). On commit b3ca30a every row met there except lna_gm_rs at the two hot crossings with res high (1.405 at ss_hot, 1.403 at ff_passives_high, against 1.5), where S11 still meets with 3.5 and 2.0 dB to spare; `signoff/pending` lists the case and `doc/design_notes.rst` gives its cause.
 
 Rows still open, with their figures, are listed in `signoff/pending`, which CI prints, and in the datasheet.
 

@@ -15,7 +15,7 @@ Pocwake is an always-listening wake-up receiver hard macro on SKY130. It detects
  en, rst_b, clk ── pocwake_seq ── bias_en, rf_en, cc_short, flag_en (through sky130_fd_sc_hd__buf_2 cells)
 ```
 
-The LNA is two current-reuse inverter stages with resistive shunt feedback, matched to 50 ohm without coils. Each stage takes its current from a PMOS header, mirrored from the bias block, that also serves as its power-down switch. The detector is a diode-connected nfet_01v8_lvt in weak inversion, AC-coupled from lna_out and held by a current that the trim code sets. Its replica is fed from lna_ref, a quarter-scale copy of the LNA's second stage that carries no carrier, so supply and bias disturbances reach both paths alike and gain1 subtracts them. gain1 amplifies rep_out - det_out, gain2 inverts, and the slicer compares out2 with a reference lifted above vcm_q. The flag is the slicer's output gated by an armed latch, which sets on the first falling slicer edge after flag_en rises, so unblanking never makes a runt.
+The LNA is two current-reuse inverter stages with resistive shunt feedback, matched to 50 ohm without coils. Each stage takes its current from a PMOS header that also serves as its power-down switch. A loop inside the LNA biases the headers with the threshold voltage of an lvt NMOS across a res_high_po resistor, whose spread it follows, so the current stays near flat from ss to ff. Stage 2 runs at a high current density, because its own capacitance loads lna_out at the top of the band. The detector is a diode-connected nfet_01v8_lvt in weak inversion, AC-coupled from lna_out and held by a current that the trim code sets. Its replica is fed from lna_ref, a quarter-scale copy of the LNA's second stage that carries no carrier, so supply and bias disturbances reach both paths alike and gain1 subtracts them. gain1 amplifies rep_out - det_out, gain2 inverts, and the slicer compares out2 with a reference lifted above vcm_q. The flag is the slicer's output gated by an armed latch, which sets on the first falling slicer edge after flag_en rises, so unblanking never makes a runt.
 
 ## Pins
 
