@@ -539,12 +539,12 @@ Design                                                    tt           ss       
 ========================================================  ===========  ===========  ===========
 Before: stage 2 at 0.11 mA (clean-clone CI run, 6f9227f)  0, 80.2 mV   10, 72.7 mV  16, 74.7 mV
 1: stage 2 at 1.5 times, 78/132 um, threshold bias        0, 90.7 mV   0, 121.9 mV  16, 45.4 mV
-2: stage 2 at 26/44 um and 48 fingers, strips 5.7 um      0, 159.9 mV  not run      16, 80.7 mV
-3: stage 2 at 20/30 um, n at L 0.25, 52 fingers, 6.4 um   RESULT_TT    RESULT_SS    RESULT_FF
+2: stage 2 at 26/44 um and 48 fingers, strips 5.7 um      0, 159.9 mV  0, 235.6 mV  16, 80.7 mV
+3: stage 2 at 20/30 um, n at L 0.25, 52 fingers, 6.4 um   0, 235.1 mV  0, 309.7 mV  0, 115.8 mV
 ========================================================  ===========  ===========  ===========
 
-Each cell gives the edge errors and the smaller lobe of out2 about vcm_q. Rows 1 and 2 ran on the trees of
-commits 923ed7b and 9da6e1f (row 2 on a layout with the replica's header well too close to stage 2's, fixed in
+Each cell gives the edge errors and the smaller lobe of out2 about vcm_q. Rows 1, 2 and 3 ran on the trees of
+commits 923ed7b, 9da6e1f and b268f93 (row 2 on a layout with the replica's header well too close to stage 2's, fixed in
 9da6e1f without touching the signal path).
 
 The first attempt kept the current density of the old stage 2 and scaled it by 1.5. At ff it lost carrier: the
