@@ -529,6 +529,24 @@ with signoff/crossings/ff_passives_high.toml, working tree of 923ed7b). Once sta
 lighter load on stage1_out raised stage 1's loop gain, and the strips went back to 6.4 um for gain: the crossing
 reads -11.96 dB on the extraction (signoff sim, bench s11, commit b268f93).
 
+The p+ to n-well diode
+----------------------
+
+The clean-clone CI run of commit 54ffee7 took more than an hour on 8 cores, against 38 minutes for 6f9227f. A
+950 MHz chain run took 1046 s of CPU at tt, 3.1 ms a step, with 5.6 Newton iterations a step. Short runs of the
+same deck (0.5 us of the wake_950 bench at tt, scratch copies of the CI run's folder) gave 51,111 iterations with
+both input diodes, 28,276 without diode_pd2nw_05v5 or with it replaced by a linear 75 fF, and 51,130 or so with
+its junction current, either capacitance, its breakdown or its temperature terms set to zero in a scratch copy of
+the kit's model. Only its series resistance mattered: the model sets rs to 600e-12 over the area, so its internal
+node hangs on rf_in through picoohms, and with rs at 1 ohm, or 0.1 ohm of wire ahead of the anode, the run took
+28,276 iterations again. The pw2nd diode has the same resistance, but its internal node sits on vssa.
+
+The vdda-side protection is now the same p+ to n-well junction drawn as the drains of a pfet_01v8 whose gate,
+source and well sit on vdda: 240 um in 16 strips at L 0.5, 68 fF at 915 MHz and 0.6 V against 65 fF for the
+120 um2 diode (scratch AC run at tt). BSIM4 keeps the junction inside the device, and the short run took 28,275
+iterations. S11 at the ff crossing with res and cap high reads -11.87 dB (signoff sim, bench s11), and the
+power-down current at ff rose from 0.0500 to 0.0508 uA (bench current).
+
 Stage 2 and the top of the band
 -------------------------------
 

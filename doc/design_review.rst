@@ -157,7 +157,7 @@ Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was re
    * - E2
      - serious
      - rf_in landed on about 1000 um of thin-oxide lvt gate with no diode. A 2 kV HBM pulse (about 1.3 A) found only the 274 ohm feedback resistor into stage 1's drains, and the chip's route to the pad would trip the antenna rule.
-     - Secondary protection in the LNA cell: a kit diode from rf_in to each supply (diode_pw2nd_05v5 to vssa, diode_pd2nw_05v5 to vdda), drawn with the LNA, which also serve as the antenna diode. They come to about 130 fF at zero bias, and the feedback resistor was retuned so that S11 at the ff crossing with res and cap high keeps more than 1 dB of margin. The primary clamp belongs to the chip's pad, and the datasheet states what the macro assumes of it.
+     - Secondary protection in the LNA cell, drawn with the LNA, which also serves as the antenna diode: the kit diode diode_pw2nd_05v5 from vssa to rf_in, and from rf_in to vdda the p+ to n-well drain junctions of a pfet_01v8 held off with its gate on vdda. The kit's diode_pd2nw_05v5 was drawn first; its model hangs an internal node on rf_in through picoohms, which doubled ngspice's Newton iterations in every chain run and took CI past 45 minutes, so the same junction is now drawn as the PMOS's drains (``doc/design_notes.rst``). They come to about 130 fF at zero bias, and the feedback resistor was retuned so that S11 at the ff crossing with res and cap high keeps more than 1 dB of margin. The primary clamp belongs to the chip's pad, and the datasheet states what the macro assumes of it.
      - Rows ``s11`` and ``wake_403``, ``wake_915`` and ``wake_950``, simulated with the diodes. LVS of the LNA (``signoff/lna.toml``). S11 of the ff crossing with res and cap high, recorded in ``doc/crossings.md``.
    * - E3
      - serious

@@ -108,10 +108,15 @@ xamp1p stage1_out rf_in rail1 rail1 sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=
 xfeedback1a stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
 xfeedback1b stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
 
-* Secondary protection behind the pad's primary clamp: a kit diode to each rail, about 130 fF in all at
-* zero bias, which S11 at ff with res and cap high still carries with 1.9 dB to spare
+* Secondary protection behind the pad's primary clamp, a p-n junction to each rail, about 130 fF in all
+* at rf_in's bias, which S11 at ff with res and cap high still carries with 1.9 dB to spare
+* n+ in p-well to vssa: the kit diode, 70 um2
 xesd_n vssa rf_in sky130_fd_pr__diode_pw2nd_05v5 area=70e12 perim=38e6
-xesd_p rf_in vdda sky130_fd_pr__diode_pd2nw_05v5 area=120e12 perim=44e6
+* p+ in n-well to vdda: the drain junctions of a PMOS held off with its gate on vdda, 16 strips of 15 um
+* with 245 um of edge, 68 fF at 915 MHz like the 120 um2 diode_pd2nw_05v5 that it replaces; that diode's
+* model hangs an internal node on rf_in through a series resistance of picoohms, which doubled ngspice's
+* Newton iterations in every chain run (design notes)
+xesd_p rf_in vdda vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
 
 * Interstage coupling, 3.2 pF in four units, 40 times stage 2's gate capacitance of 81 fF
 xcouple0 stage1_out stage2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20

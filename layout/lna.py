@@ -219,7 +219,7 @@ for plan, owner in ((header1_plan, "xheader1"), (header2_plan, "xheader2"), (hea
             segment_keys[(owner, kind, count)] = transistor(name, count)
 feedback1 = [resistor(name) for name in ("xfeedback1a", "xfeedback1b")]
 feedback2, feedback_ref, bias_resistor = resistor("xfeedback2"), resistor("xfeedback_ref"), resistor("xbias_res")
-esd_n, esd_p = diode("xesd_n"), diode("xesd_p")
+esd_n, esd_p = diode("xesd_n"), transistor("xesd_p")
 LOGIC = ["xenable1n", "xenable1p", "xenable2n", "xenable2p", "xpassn", "xpassp", "xpullup", "xbias_off", "xbias_up",
          "xstart_off", "xstart_kick", "xstart_sense", "xstart_up1", "xstart_up2", "xbias_sw", "xbias_n2"]
 logic_keys = {name: transistor(name) for name in LOGIC}
@@ -418,27 +418,28 @@ t1p = kit.connect_mos(top, a1p, source_at=0.75, drain_at=0.25)
 t1p["top"] = top_body_bar(a1p)
 y_drain1 = middle(t1p["d"])
 
-# Input diodes on the floor of the left column, their pads on one line to the rf_in strap
+# Input protection on the floor of the left column: the PMOS held off at the left, the n diode at the right,
+# the diode's pad and the PMOS's drain bar each on a line to the rf_in strap
 y_diodes = y_base + diode_height / 2
-esd_p_cell = devices.place(top, esd_p, column_left - extent(esd_p)[0], y_diodes)
+esd_p_cell = place(esd_p, column_left, y_base)
 esd_n_cell = devices.place(top, esd_n, column_left + width_of(esd_p) + GAP - extent(esd_n)[0], y_diodes)
-for cell in (esd_p_cell, esd_n_cell):
-    pad = cell.shapes("m1")[0]
-    pad_via(pad)
-    bar = kit.ring_bar(top, cell)
-    tie_down(bar, [(bar[0] + bar[2]) / 2], EDGE / 2)
-x_pad_p = (esd_p_cell.shapes("m1")[0][0] + esd_p_cell.shapes("m1")[0][2]) / 2
-link("m2", x_pad_p, x_rf, y_diodes)
+pad = esd_n_cell.shapes("m1")[0]
+pad_via(pad)
+bar = kit.ring_bar(top, esd_n_cell)
+tie_down(bar, [(bar[0] + bar[2]) / 2], EDGE / 2)
+link("m2", (pad[0] + pad[2]) / 2, x_rf, y_diodes)
 kit.via(top, "m2", "m3", x_rf, y_diodes, STRAP, 0.6)
-
-# The p diode's cathode is the inner ring of its well
-outer = esd_p_cell.ring()
-inner = [box for box in esd_p_cell.shapes("tap") if box[0] > outer[0] + 0.1 and box[2] < outer[2] - 0.1]
-inner_bottom = min(inner, key=lambda box: box[1])
-cathode = kit.body_bar(top, (inner_bottom[0] + 0.17, inner_bottom[1], inner_bottom[2] - 0.17, inner_bottom[3]))
-# The stack grows down from the bar, keeping 0.28 um from the wide anode pad above
-kit.hook(top, cathode, "m1", x_vdda_left, "high")
-straps["vdda"].append((x_vdda_left, middle(cathode)))
+esd_terms = kit.connect_mos(top, esd_p_cell)
+y_esd_drain = middle(esd_terms["d"])
+if abs(y_esd_drain - y_diodes) < 1.0:
+    raise RuntimeError("the protection PMOS's drain link would run beside the n diode's pad link")
+link("m2", esd_terms["d"][2] - 0.1, x_rf, y_esd_drain)
+kit.via(top, "m2", "m3", x_rf, y_esd_drain, STRAP, 0.6)
+# Gate, source and n-well ring to the vdda strap at the left, so the PMOS stays off
+kit.hook(top, esd_terms["s"], "m2", x_vdda_left)
+kit.hook(top, esd_terms["g"], "m1", x_vdda_left, "low")
+kit.hook(top, esd_terms["b"], "m1", x_vdda_left, "high")
+straps["vdda"].append((x_vdda_left, middle(esd_terms["b"])))
 
 # Feedback resistors: upper pads on the PMOS drain bar, lower pads to rf_in, bodies to the left vssa strap
 y_resistors = y_drain1 - upper_pad_above_cell

@@ -33,7 +33,7 @@ The analog core is the subcircuit `pocwake` in `ip/pocwake.spice`.
 | vdda | supply | | 1.62 to 1.98 V. |
 | vssa | ground | | Analog ground. |
 
-rf_in carries only secondary protection inside the LNA cell: a sky130_fd_pr__diode_pw2nd_05v5 of 70 um2 from vssa to rf_in and a sky130_fd_pr__diode_pd2nw_05v5 of 120 um2 from rf_in to vdda, about 130 fF together. They also serve as the antenna diode of the route from the pad. The macro assumes that the chip's analog pad holds the primary clamp: a diode from the pad to each of vdda and vssa that carries a 2 kV HBM pulse (about 1.3 A), and an active clamp between vdda and vssa. No series resistor sits between the pad and the secondary diodes, because it would add noise ahead of the first stage, so the pad's clamp must hold the pin within the diodes' forward drop of the rails during a discharge.
+rf_in carries only secondary protection inside the LNA cell: a sky130_fd_pr__diode_pw2nd_05v5 of 70 um2 from vssa to rf_in, and from rf_in to vdda the p+ to n-well drain junctions of a pfet_01v8 (240 um in 16 strips, L 0.5) whose gate, source and well sit on vdda, so it stays off; about 130 fF together. They also serve as the antenna diode of the route from the pad. The macro assumes that the chip's analog pad holds the primary clamp: a diode from the pad to each of vdda and vssa that carries a 2 kV HBM pulse (about 1.3 A), and an active clamp between vdda and vssa. No series resistor sits between the pad and the secondary diodes, because it would add noise ahead of the first stage, so the pad's clamp must hold the pin within the diodes' forward drop of the rails during a discharge.
 
 The sequencer is the module `pocwake_seq` in `rtl/pocwake_seq.sv`. Its outputs reach the control pins above through sky130_fd_sc_hd__buf_2 cells.
 
