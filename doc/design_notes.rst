@@ -547,6 +547,17 @@ source and well sit on vdda: 240 um in 16 strips at L 0.5, 68 fF at 915 MHz and 
 iterations. S11 at the ff crossing with res and cap high reads -11.87 dB (signoff sim, bench s11), and the
 power-down current at ff rose from 0.0500 to 0.0508 uA (bench current).
 
+The model's compression fit at ss
+--------------------------------
+
+The clean-clone CI run of commit a92496a took 38.7 minutes and failed one row: the model_law bench at ss found no
+compression to fit, 0.5442 V at lna_out in the -30 dBm CW run against 0.5402 V from the small-signal gain, a
+0.06 dB expansion of the faster stage 2. A single CW run at -25 dBm at every corner fits, but then the tanh model
+compresses too early below it, and model_agreement at tt rose from 1.36 to 2.50 dB (signoff sim, bench model).
+The fit now runs the CW deck at -30 and -25 dBm and takes vsat from the weaker run that compresses, so tt and ff
+keep the -30 dBm fit (model_agreement 1.36 dB at tt) and ss takes -25 dBm (gain1_fit met at tt, ss and ff,
+model_law, working tree after a92496a).
+
 Stage 2 and the top of the band
 -------------------------------
 

@@ -21,7 +21,8 @@ SETTLE = 0.7e-6
 PERIODS = 2
 COMPARE_CARRIER = 403e6
 COMPARE_POWERS = (-50.0, -45.0, -40.0, -35.0, -30.0)
-COMPRESSION_DBM = -30.0
+# CW powers for the LNA's compression, weakest first: vsat comes from the weakest that compresses
+COMPRESSION_DBM = (-30.0, -25.0)
 DETECTOR_SOURCE = 31e3
 SLICER_RAMP = 0.15
 NOISE_BAND = (100e3, 2e6)
@@ -254,6 +255,17 @@ def tanh_fundamental(amplitude, vsat, points=512):
     return float(2 * np.mean(vsat * np.tanh(amplitude * np.sin(theta) / vsat) * np.sin(theta)))
 
 
+def compression_point(runs):
+    """The weakest CW run, of (dBm, linear amplitude, measured amplitude) in rising power, that shows compression.
+
+    At a corner where the LNA still expands slightly at the weaker power, the stronger run sets vsat."""
+    for dbm, linear, measured in sorted(runs):
+        if 0 < measured < linear:
+            return dbm, linear, measured
+    found = ", ".join(f"{measured:.4g} V against {linear:.4g} V at {dbm:g} dBm" for dbm, linear, measured in sorted(runs))
+    raise measure.MeasureError(f"no compression to fit: {found}")
+
+
 def fit_saturation(linear, measured):
     """vsat whose tanh turns a linear amplitude into the measured fundamental."""
     if not 0 < measured < linear:
@@ -396,7 +408,8 @@ def fit(header, netlist, workdir, jobs, corner_vdd, corner_temp, noise=False):
     decks = {"passives": passives_deck(header), "diode": diode_deck(header), "ac": chain_ac_deck(header, netlist),
              "gain": gain_deck(header, netlist), "clip": clip_deck(header, netlist),
              "slicer": slicer_deck(header, netlist),
-             "compression": chain_tone_deck(header, netlist, COMPRESSION_DBM, COMPARE_CARRIER, 0.3e-6, depth=0)}
+             **{f"compression_{-dbm:g}": chain_tone_deck(header, netlist, dbm, COMPARE_CARRIER, 0.3e-6, depth=0)
+                for dbm in COMPRESSION_DBM}}
     if noise:
         decks["noise"] = noise_deck(header, netlist)
     logs = run_decks(decks, workdir, jobs)
@@ -441,15 +454,20 @@ def fit(header, netlist, workdir, jobs, corner_vdd, corner_temp, noise=False):
     if params["lna_conductance"] <= 0:
         raise measure.MeasureError("the LNA's input conductance is not positive")
     params["lna_gain"], params["lna_pole"] = pole_from_gains(ac["gain_403"], ac["gain_915"], 403e6, 915e6)
-    vectors = measure.read_raw(workdir / "compression" / "chain.raw")
-    time = measure.vector(vectors, "time")
     period = 1 / COMPARE_CARRIER
     window = (0.2e-6, 0.2e-6 + 40 * period)
-    rf_in = measure.carrier_amplitude(time, measure.vector(vectors, "rf_in"), period, *window)
-    lna_out = measure.carrier_amplitude(time, measure.vector(vectors, "lna_out"), period, *window)
     roll_off = 1 / (1 + (COMPARE_CARRIER / params["lna_pole"]) ** 2)
-    params["lna_vsat"] = fit_saturation(params["lna_gain"] * rf_in, lna_out / roll_off)
-    params["lna_compression_mv"] = lna_out * 1e3
+    runs = []
+    for dbm in COMPRESSION_DBM:
+        vectors = measure.read_raw(workdir / f"compression_{-dbm:g}" / "chain.raw")
+        time = measure.vector(vectors, "time")
+        rf_in = measure.carrier_amplitude(time, measure.vector(vectors, "rf_in"), period, *window)
+        lna_out = measure.carrier_amplitude(time, measure.vector(vectors, "lna_out"), period, *window)
+        runs.append((dbm, params["lna_gain"] * rf_in, lna_out / roll_off))
+    dbm, linear, measured = compression_point(runs)
+    params["lna_vsat"] = fit_saturation(linear, measured)
+    params["lna_compression_dbm"] = dbm
+    params["lna_compression_mv"] = measured * roll_off * 1e3
 
     # Gain stages
     frequency, (h1, h2, y_in) = measure.read_wrdata(workdir / "gain" / "gain.txt", 3, complex_values=True)

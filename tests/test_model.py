@@ -46,6 +46,26 @@ def test_saturation_fit_inverts_the_describing_function():
         model.fit_saturation(0.3, 0.31)
 
 
+def test_compression_point_takes_the_weakest_compressing_run():
+    runs = [(-30.0, 0.54, 0.52), (-25.0, 0.96, 0.80)]
+    assert model.compression_point(runs) == (-30.0, 0.54, 0.52)
+    assert model.compression_point(list(reversed(runs))) == (-30.0, 0.54, 0.52)
+
+
+def test_compression_point_passes_over_an_expanding_run():
+    runs = [(-25.0, 0.96, 0.80), (-30.0, 0.5402, 0.5442)]
+    assert model.compression_point(runs) == (-25.0, 0.96, 0.80)
+
+
+def test_compression_point_fails_without_compression():
+    with pytest.raises(measure.MeasureError, match="no compression"):
+        model.compression_point([(-30.0, 0.54, 0.55), (-25.0, 0.96, 0.97)])
+    with pytest.raises(measure.MeasureError):
+        model.compression_point([(-30.0, 0.54, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        model.compression_point([])
+
+
 def test_band_pass_reads_gain_sign_and_corners():
     frequency = np.logspace(3, 8, 400)
     s = 2j * np.pi * frequency
