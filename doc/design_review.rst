@@ -158,7 +158,7 @@ Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was re
      - serious
      - rf_in landed on about 1000 um of thin-oxide lvt gate with no diode. A 2 kV HBM pulse (about 1.3 A) found only the 274 ohm feedback resistor into stage 1's drains, and the chip's route to the pad would trip the antenna rule.
      - Secondary protection in the LNA cell, drawn with the LNA, which also serves as the antenna diode: the kit diode diode_pw2nd_05v5 from vssa to rf_in, and from rf_in to vdda the p+ to n-well drain junctions of a pfet_01v8 held off with its gate on vdda. The kit's diode_pd2nw_05v5 was drawn first; its model hangs an internal node on rf_in through picoohms, which doubled ngspice's Newton iterations in every chain run and took CI past 45 minutes, so the same junction is now drawn as the PMOS's drains (``doc/design_notes.rst``). They come to about 130 fF at zero bias, and the feedback resistor was retuned so that S11 at the ff crossing with res and cap high keeps more than 1 dB of margin. The primary clamp belongs to the chip's pad, and the datasheet states what the macro assumes of it.
-     - Rows ``s11`` and ``wake_403``, ``wake_915`` and ``wake_950``, simulated with the diodes. LVS of the LNA (``signoff/lna.toml``). S11 of the ff crossing with res and cap high, recorded in ``doc/crossings.md``.
+     - Rows ``s11`` and ``wake_403``, ``wake_915`` and ``wake_950``, simulated with the diodes. LVS of the LNA (``signoff/lna.toml``). S11 of the ff crossing with res and cap high, recorded in ``doc/crossings.md`` with the first diodes (-11.96 dB, commit b3ca30a) and in ``doc/design_notes.rst`` with the PMOS junction (-11.87 dB).
    * - E3
      - serious
      - The LNA's current and gm1 followed the mismatch of a single 4 by 0.5 um mirror reference, which the headers copied 266 to 1. In 20 mismatch samples, 7 drew more than 2 mA at ff (worst 2.119 mA) and 5 fell below gm1 Rs of 1.5 at ss (worst 1.396). The nominals sat 2 and 4.5 percent from the limits.
@@ -172,7 +172,7 @@ Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was re
    * - E5
      - moderate
      - The stability row read its least mu, 1.017, at 1 MHz at ff, where the bench's own 100 pF block at lna_out made port 2 reflective. The chip has no block there. The same bench on the extracted LNA of commit 3b7b707 gives 1.0166 at 1 MHz at ff (scratch run).
-     - The row keeps its range, 1 MHz to 20 GHz. Port 2 takes lna_out through 1 uF, port 1 keeps the 100 pF off-chip block and the 300 fF pad, and rf_in, vdda and vssa each come through a bond wire of 1 nH and 0.1 ohm. On the same extracted LNA the bench reads 1.035 at ff, at 12.6 GHz, and S12 at 950 MHz is -48.4 dB (scratch run). S12 rises to about -35 dB only with 4 nH wires.
+     - The row keeps its range, 1 MHz to 20 GHz. Port 2 takes lna_out through 1 uF, port 1 keeps the 100 pF off-chip block and the 300 fF pad, and rf_in, vdda and vssa each come through a bond wire of 1 nH and 0.1 ohm. In the clean-clone CI run of commit 0ece9fb the least mu is 1.0245 (ss), at 18.8 GHz, and S12 at 950 MHz is -51.5 to -53.6 dB. S12 rose to about -35 dB only with 4 nH wires (scratch run).
      - Row ``lna_stability`` (bench ``lna_stability``, which also prints S12 at 950 MHz).
    * - E6
      - moderate
