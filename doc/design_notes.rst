@@ -584,7 +584,8 @@ presents 43 fF at lna_out (23 fF on the schematic), the LNA's wiring 15 fF, whil
 capacitance was about 150 fF. More width at the same density therefore bought little. Stage 2 at a third of the
 width and a higher density (second attempt) gave 2.3 dB more at ff in a schematic sweep at the same current, and the
 extraction moved lna_out at 915 MHz from 16.4 to 22.2 mV. The upper lobe at ff, 80.7 mV, still did not reach the
-slicer's rising threshold, which lies near 83 mV above vcm_q at ff.
+slicer's rising threshold, which lies near 83 mV above vcm_q at ff (slicer_rise_mv 83.26 in a model_law run at ff,
+signoff sim, on the tree that became 0ece9fb).
 
 The third attempt shortened stage 2's NMOS to 0.25 um at 20 um, narrowed its PMOS to 30 um, gave its header 52
 fingers (0.24 mA at tt) and returned the feedback strips to 6.4 um. A schematic sweep at ff gave, from rf_in to

@@ -622,8 +622,7 @@ device_top = max(device_top, block2[3], r2.bbox()[3])
 x_ref_in = max(r2.bbox()[2], block2[2]) + 1.0
 # The replica's header rows are wider than its one-finger PMOS, so the column moves right until they clear
 # stage 2's header well and the ref_in strap, which rises past them to the replica resistor's upper pad
-ref_block_width = max(sum(width_of(segment_keys[("xheader_ref", kind, count)]) for kind, count in row)
-                      + GAP * (len(row) - 1) for row in header_ref_plan)
+ref_block_width = max(plan_width("xheader_ref", row) for row in header_ref_plan)
 ref_block_left = max(block2[2] + WELL_GAP, x_ref_in + STRAP / 2 + 1.0)
 x_replica = max(x_ref_in + STRAP / 2 + 1.2, ref_block_left + ref_block_width / 2 - width_of(refp) / 2)
 arn, arp, trn, trp, x_lna_ref = amplifier(refn, refp, x_replica, x_ref_in)

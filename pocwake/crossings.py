@@ -7,6 +7,7 @@ import sys
 from datetime import datetime, timezone
 
 from .ngspice import ROOT
+from .sensitivity import missed_row
 
 CONFIG = "signoff/crossings/{corner}.toml"
 CORNERS = {
@@ -36,8 +37,7 @@ def summary(bench, corner, code, lines):
     an exit of 1 with no missed row, any other exit, or no figures at all is a failed run."""
     figures = [line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} {corner}:")]
     rows = [line[4:] for line in lines if line.startswith("row ")]
-    missed = any(", missed " in row for row in rows)
-    if not (code == 0 or (code == 1 and missed)) or not figures:
+    if not (code == 0 or (code == 1 and missed_row("\n".join(lines)))) or not figures:
         failure = next((line for line in lines if "rror" in line or "fail" in line.lower()), "no figures printed")
         return f"run failed (exit {code}): {failure}", rows
     return "; ".join(figures), rows

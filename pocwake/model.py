@@ -259,10 +259,11 @@ def compression_point(runs):
     """The weakest CW run, of (dBm, linear amplitude, measured amplitude) in rising power, that shows compression.
 
     At a corner where the LNA still expands slightly at the weaker power, the stronger run sets vsat."""
-    for dbm, linear, measured in sorted(runs):
+    ordered = sorted(runs)
+    for dbm, linear, measured in ordered:
         if 0 < measured < linear:
             return dbm, linear, measured
-    found = ", ".join(f"{measured:.4g} V against {linear:.4g} V at {dbm:g} dBm" for dbm, linear, measured in sorted(runs))
+    found = ", ".join(f"{measured:.4g} V against {linear:.4g} V at {dbm:g} dBm" for dbm, linear, measured in ordered)
     raise measure.MeasureError(f"no compression to fit: {found}")
 
 
@@ -464,9 +465,8 @@ def fit(header, netlist, workdir, jobs, corner_vdd, corner_temp, noise=False):
         rf_in = measure.carrier_amplitude(time, measure.vector(vectors, "rf_in"), period, *window)
         lna_out = measure.carrier_amplitude(time, measure.vector(vectors, "lna_out"), period, *window)
         runs.append((dbm, params["lna_gain"] * rf_in, lna_out / roll_off))
-    dbm, linear, measured = compression_point(runs)
+    _, linear, measured = compression_point(runs)
     params["lna_vsat"] = fit_saturation(linear, measured)
-    params["lna_compression_dbm"] = dbm
     params["lna_compression_mv"] = measured * roll_off * 1e3
 
     # Gain stages

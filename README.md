@@ -98,7 +98,7 @@ The figures below come from the whole `signoff run signoff/pocwake.toml` that `.
 | Sequencer slack at slow and fast corners, 5% derate | at least 0 | 19.0 ns setup, 0.10 ns hold, 0 route violations | routed sequencer |
 | Sensitivity at -46 dBm, 915 MHz (stretch) | 0 edge errors | 0 at tt, ss and ff (smaller lobe of out2 106.7 mV at ff) | extracted core |
 
-The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt, and the trim bench of 0ece9fb still picks it. Conversion against code at tt, ss and ff, from an earlier harness, is in `doc/conversion.md`. In the run of 0ece9fb lna_out carried 117.4 mV of carrier at 403 MHz and 73.2 mV at 950 MHz at tt, and the smaller lobe at out2 was 531 and 474 mV (wake benches). At -46 dBm and 915 MHz lna_out carried 27.6, 43.7 and 37.5 mV at ff, ss and tt, and the smaller lobe at out2 was 106.7, 293.9 and 222.3 mV, against a rising threshold near 83 mV above vcm_q at ff (model_law fit), so sensitivity_46 is met at every corner. `make sensitivity` (`doc/sensitivity.md`) last ran on commit 6f9227f, before the LNA's stage 2 changed, and was not rerun. A 950 MHz chain run took 533 s of CPU at tt, 1.59 ms a step. The clean-clone `.ci/run` of 0ece9fb took 37.5 minutes (2251 s) on 8 cores and ended with SIGNOFF PASS on every configuration. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
+The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt, and the trim bench of 0ece9fb still picks it. Conversion against code at tt, ss and ff, from an earlier harness, is in `doc/conversion.md`. In the run of 0ece9fb lna_out carried 117.4 mV of carrier at 403 MHz and 73.2 mV at 950 MHz at tt, and the smaller lobe at out2 was 531 and 474 mV (wake benches). At -46 dBm and 915 MHz lna_out carried 27.6, 43.7 and 37.5 mV at ff, ss and tt, and the smaller lobe at out2 was 106.7, 293.9 and 222.3 mV, against a rising threshold near 83 mV above vcm_q at ff (slicer_rise_mv 83.26, model fit from the schematic slicer, a model_law run at ff with signoff sim on the tree that became 0ece9fb), so sensitivity_46 is met at every corner. `make sensitivity` (`doc/sensitivity.md`) last ran on commit 6f9227f, before the LNA's stage 2 changed, and was not rerun. A 950 MHz chain run took 533 s of CPU at tt, 1.59 ms a step. The clean-clone `.ci/run` of 0ece9fb took 37.5 minutes (2251 s) on 8 cores and ended with SIGNOFF PASS on every configuration. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
 
 Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). On commit b3ca30a every row met there except lna_gm_rs at the two hot crossings with res high (1.405 at ss_hot, 1.403 at ff_passives_high, against 1.5), where S11 still meets with 3.5 and 2.0 dB to spare; `signoff/pending` lists the case and `doc/design_notes.rst` gives its cause. That page ran before the vdda-side input diode was redrawn as the drain junctions of a PMOS held off (commit a92496a); signoff sim of s11 on that tree gives -11.87 dB at ff_passives_high, and the page was not rerun.
 
