@@ -51,11 +51,13 @@ xbias_cap4 bias_b vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbias_off bias_b en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias_up loop_g en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Start-up: while bias_a is low, start pulls loop_g down
-* two long pull-ups in series hold the sense current under 0.5 uA, as in the bias block
+* The pull-ups' current grows with vdda and fast PMOS, 0.38 to 1.15 uA, while the sense current falls with
+* bias_a. The sense is therefore sized to sink at least 7.6 uA once the loop runs (operating point, ff,
+* 1.98 V, 85 C with res high), seven times the pull-ups, so start sits under 10 mV at every corner.
 xstart_up1 start en_b start_m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_up2 start_m en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* a quarter of bias_n1: sinks near 4 uA once the loop runs
-xstart_sense start bias_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the W/L of bias_n1 at half its length
+xstart_sense start bias_a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xstart_kick loop_g start vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_off start en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
