@@ -486,33 +486,69 @@ res_high_po moves by +9.7 percent at ss and -10.5 percent at ff in these decks, 
 threshold reference VGS/R follows, so the current is nearly flat. On the extracted core of commit b268f93 (signoff sim, bench
 lna_ac) it is 1.386, 1.625 and 1.840 mA at ss, tt and ff.
 
+LNA start-up branch at the fast crossings with res high
+-------------------------------------------------------
+
+At ff and 1.98 V with res and cap high, at 85 C and at -20 C, the LNA's header bias loop did not settle. On the
+extracted LNA alone (signoff sim, bench lna_loop, ff_passives_high, commit e047127) header_gate still swung 11.1 mV
+peak-to-peak 25 us after a 100 fC kick into bias_b, and the start node sat at 0.61 V. No bench had looked at the
+loop. lna_stability judges the RF two-port, and the startup row's 10 mV tolerance on lna_out is wider than the
+oscillation's half-swing there.
+
+The start-up branch did not switch off. Its two L 8 pull-ups, gated on en_b, give 0.38 to 1.15 uA, and their drive
+grows with vdda and with fast PMOS. The sense device, W 2 at L 2, has bias_a on its gate, which falls to 0.47 V with
+res high, and it sank only 0.94 uA there with start at 0.4 V. start rose until xstart_kick conducted into loop_g,
+inside the loop, and the loop fell into a limit cycle through the half-on kick device.
+
+Three sizes were tried on the schematic (scratch runs of lna_loop's three cases and of the operating point with
+start held at 0.4 V, on the tree of e047127 with the sizes changed). The ratio is the current that the sense sinks
+with start at 0.4 V over the pull-ups' current at ff_passives_high. The start time runs from the rf_en step to
+90 percent of the LNA's final current at ss_hot, where the LNA starts slowest.
+
+=========================  =====  ==========================  =================
+Sense, pull-ups            Ratio  start at ff_passives_high    Start at ss_hot
+=========================  =====  ==========================  =================
+W 2, two L 8 (before)      0.88   434 mV mean, oscillating    0.475 us
+W 8, two L 8               3.6    18.5 mV                     0.507 us
+W 8, two L 16              7.2    8.6 mV                      0.649 us
+W 16, two L 8              7.1    8.8 mV                      0.555 us
+=========================  =====  ==========================  =================
+
+Weaker pull-ups charge the start node more slowly, which cost the third size 37 percent of start time. The fourth,
+which gives the sense the W/L of bias_n1 and keeps the pull-ups, was taken. On the merged extraction (signoff sim, bench
+lna_loop, commit cdc6c66) start sits at 1.6 to 8.8 mV at every corner and crossing of ``signoff/lna.toml``, and the
+kick decays below a nanovolt. The kick device had been adding current to the loop at ff_passives_high, so the LNA's
+current there fell from 1.440 to 1.337 mA and gm1 Rs from 1.403 to 1.325 (``make crossings`` on commits b3ca30a and
+cdc6c66), while lna_startup there improved from 1.14 to 0.43 us. The next section lists that crossing.
+
 LNA bias at the hot crossings with res high
 -------------------------------------------
 
-``make crossings`` on commit b3ca30a (``doc/crossings.md``) finds lna_gm_rs missed at the two hot crossings with res
-and cap high: gm1 Rs is 1.405 at ss_hot (1.377 mA) and 1.403 at ff_passives_high (1.440 mA), against at least 1.5.
-S11 there is -13.45 and -11.96 dB, and the other benches of the page meet their rows. The currents at the corners
-and crossings (lna_ac, extracted core) are:
+``make crossings`` on commit cdc6c66 (``doc/crossings.md``) finds lna_gm_rs missed at the two hot crossings with res
+and cap high: gm1 Rs is 1.406 at ss_hot (1.377 mA) and 1.325 at ff_passives_high (1.337 mA), against at least 1.5.
+S11 there is -13.29 and -11.30 dB, and the other benches of the page meet their rows. The currents at the corners
+and crossings (lna_ac, extracted core; ss and ff from the clean-clone CI run of 0ece9fb, the crossings from that page)
+are:
 
 ==================  ======  =====
 Corner              I (mA)  gm Rs
 ==================  ======  =====
-ss (cold, res high)  1.386  1.858
-ss_passives_low      1.809  2.302
-ff_cold_low          1.740  2.187
-ff (hot, res low)    1.840  1.697
-ss_hot               1.377  1.405
-ff_passives_high     1.440  1.403
+ss (cold, res high)  1.386  1.854
+ss_passives_low      1.809  2.330
+ff_cold_low          1.740  2.188
+ff (hot, res low)    1.840  1.728
+ss_hot               1.377  1.406
+ff_passives_high     1.337  1.325
 ==================  ======  =====
 
-The current follows the resistor's corner, about 12.5 percent each way, and hardly the transistors' or the
+The current follows the resistor's corner, about 16 percent each way, and hardly the transistors' or the
 temperature, while gm1 per mA follows the temperature: about 1.3 per mA cold and 1.0 per mA hot. At 85 C gm1 Rs of
 1.5 with the 4.5 percent of mismatch at three sigma needs about 1.58 mA with res high, and the same reference then
-gives 1.58 / 0.78, about 2.03 mA, with res low, above the 2 mA limit. Every reference in proportion to 1/R has this
-ratio, the bias block's constant-gm line too (4.04 to 6.26 uA, and 0.78 between the res corners), because the kit
-moves every resistor type together at the res corners. Holding both needs a reference free of the resistor's spread,
-such as a trimmed one or a switched-capacitor constant-gm loop, which this design does not have. The case is listed
-in ``signoff/pending`` with these figures.
+gives 1.58 / 0.73, about 2.18 mA, with res low, above the 2 mA limit. Every reference in proportion to 1/R has a
+ratio of this kind, the bias block's constant-gm line too (4.04 to 6.26 uA, 0.78 between the res corners), because
+the kit moves every resistor type together at the res corners. Holding both needs a reference free of the
+resistor's spread, such as a trimmed one or a switched-capacitor constant-gm loop, which this design does not have.
+The case is listed in ``signoff/pending`` with these figures.
 
 Input protection and S11
 ------------------------

@@ -158,7 +158,7 @@ Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was re
      - serious
      - rf_in landed on about 1000 um of thin-oxide lvt gate with no diode. A 2 kV HBM pulse (about 1.3 A) found only the 274 ohm feedback resistor into stage 1's drains, and the chip's route to the pad would trip the antenna rule.
      - Secondary protection in the LNA cell, drawn with the LNA, which also serves as the antenna diode: the kit diode diode_pw2nd_05v5 from vssa to rf_in, and from rf_in to vdda the p+ to n-well drain junctions of a pfet_01v8 held off with its gate on vdda. The kit's diode_pd2nw_05v5 was drawn first; its model hangs an internal node on rf_in through picoohms, which doubled ngspice's Newton iterations in every chain run and took CI past 45 minutes, so the same junction is now drawn as the PMOS's drains (``doc/design_notes.rst``). They come to about 130 fF at zero bias, and the feedback resistor was retuned so that S11 at the ff crossing with res and cap high keeps more than 1 dB of margin. The primary clamp belongs to the chip's pad, and the datasheet states what the macro assumes of it.
-     - Rows ``s11`` and ``wake_403``, ``wake_915`` and ``wake_950``, simulated with the diodes. LVS of the LNA (``signoff/lna.toml``). S11 of the ff crossing with res and cap high, recorded in ``doc/crossings.md`` with the first diodes (-11.96 dB, commit b3ca30a) and in ``doc/design_notes.rst`` with the PMOS junction (-11.87 dB).
+     - Rows ``s11`` and ``wake_403``, ``wake_915`` and ``wake_950``, simulated with the diodes. LVS of the LNA (``signoff/lna.toml``). S11 of the ff crossing with res and cap high, recorded in ``doc/crossings.md`` (-11.30 dB, commit cdc6c66).
    * - E3
      - serious
      - The LNA's current and gm1 followed the mismatch of a single 4 by 0.5 um mirror reference, which the headers copied 266 to 1. In 20 mismatch samples, 7 drew more than 2 mA at ff (worst 2.119 mA) and 5 fell below gm1 Rs of 1.5 at ss (worst 1.396). The nominals sat 2 and 4.5 percent from the limits.
@@ -194,6 +194,11 @@ Once the LNA, detector and bias were drawn, the project at commit 3b7b707 was re
      - The model's fit decks retype the detector's device sizes from its netlist, so a resize breaks the fit without a warning. The project also has four readers of printed figures, a listening source block copied into six decks, and a README that repeats the datasheet's tables.
      - Open, to be mended with the baseband's work. Sizes are to be read from ``ip/``, with one reader, one include, and a README that points to the datasheet.
      - Rows ``model_agreement`` and ``gain1_fit`` (benches ``model`` and ``model_law``). ``tests/``.
+   * - E10
+     - serious
+     - At ff, 1.98 V, res high, the start-up branch stays on and the LNA's bias loop oscillates.
+     - xstart_sense at bias_n1's W/L, seven times the pull-ups' current.
+     - Rows ``lna_loop_start`` and ``lna_loop_ring`` (``signoff/lna.toml``).
 
 One more reviewer then read the plan's changes for these findings, by hand from the project's own figures, and found the cases below.
 

@@ -111,7 +111,7 @@ xfeedback1a stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
 xfeedback1b stage1_out rf_in vssa sky130_fd_pr__res_high_po w=5.73 l=6.4
 
 * Secondary protection behind the pad's primary clamp, a p-n junction to each rail, about 130 fF in all
-* at rf_in's bias, which S11 at ff with res and cap high still carries with 1.9 dB to spare
+* at rf_in's bias, which S11 at ff with res and cap high still carries with 1.3 dB to spare
 * n+ in p-well to vssa: the kit diode, 70 um2
 xesd_n vssa rf_in sky130_fd_pr__diode_pw2nd_05v5 area=70e12 perim=38e6
 * p+ in n-well to vdda: the drain junctions of a PMOS held off with its gate on vdda, 16 strips of 15 um

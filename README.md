@@ -10,7 +10,7 @@ Pocwake is an always-listening wake-up receiver hard macro on SKY130 for a medic
  sequencer (1 MHz) ── bias_en, rf_en, cc_short, flag_en
 ```
 
-The LNA is two current-reuse inverter stages with resistive shunt feedback, matched to 50 ohm without coils. Each stage takes its current from a PMOS header, biased by a loop inside the LNA that sets the threshold voltage of an lvt NMOS across a poly resistor, so the current stays near flat over the corners. Two kit diodes on rf_in are the secondary input protection, behind the chip pad's primary clamp. The detector is a diode-connected nfet_01v8_lvt in weak inversion, AC-coupled from the LNA and held by a current that the 3-bit trim code sets (1.875 to 6.25 uA a side). Its matched replica is fed from lna_ref, a quarter-scale copy of the LNA's second stage that carries no carrier, so supply and bias disturbances reach both detectors alike. gain1 amplifies the difference of the two detector outputs by 15.7 dB, gain2 inverts with another 20 dB, and the slicer compares out2 with a reference lifted above vcm_q. The slicer falls at vcm_q + 31 mV and rises 33 to 49 mV higher, so the whole window lies above vcm_q and the undershoot at the end of a message leaves the flag low. The flag is the slicer's output gated by an armed latch, which sets on the first falling slicer edge after flag_en rises, so unblanking never makes a runt.
+The LNA is two current-reuse inverter stages with resistive shunt feedback, matched to 50 ohm without coils. Each stage takes its current from a PMOS header, biased by a loop inside the LNA that sets the threshold voltage of an lvt NMOS across a poly resistor, so the current stays near flat over the corners. A start-up branch pulls the loop out of its zero-current state and turns off once the loop runs. Two kit diodes on rf_in are the secondary input protection, behind the chip pad's primary clamp. The detector is a diode-connected nfet_01v8_lvt in weak inversion, AC-coupled from the LNA and held by a current that the 3-bit trim code sets (1.875 to 6.25 uA a side). Its matched replica is fed from lna_ref, a quarter-scale copy of the LNA's second stage that carries no carrier, so supply and bias disturbances reach both detectors alike. gain1 amplifies the difference of the two detector outputs by 15.7 dB, gain2 inverts with another 20 dB, and the slicer compares out2 with a reference lifted above vcm_q. The slicer falls at vcm_q + 31 mV and rises 33 to 49 mV higher, so the whole window lies above vcm_q and the undershoot at the end of a message leaves the flag low. The flag is the slicer's output gated by an armed latch, which sets on the first falling slicer edge after flag_en rises, so unblanking never makes a runt.
 
 ## Pins
 
@@ -100,7 +100,7 @@ The figures below come from the whole `signoff run signoff/pocwake.toml` that `.
 
 The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt, and the trim bench of 0ece9fb still picks it. Conversion against code at tt, ss and ff, from an earlier harness, is in `doc/conversion.md`. In the run of 0ece9fb lna_out carried 117.4 mV of carrier at 403 MHz and 73.2 mV at 950 MHz at tt, and the smaller lobe at out2 was 531 and 474 mV (wake benches). At -46 dBm and 915 MHz lna_out carried 27.6, 43.7 and 37.5 mV at ff, ss and tt, and the smaller lobe at out2 was 106.7, 293.9 and 222.3 mV, against a rising threshold near 83 mV above vcm_q at ff (slicer_rise_mv 83.26, model fit from the schematic slicer, a model_law run at ff with signoff sim on the tree that became 0ece9fb), so sensitivity_46 is met at every corner. `make sensitivity` (`doc/sensitivity.md`) last ran on commit 6f9227f, before the LNA's stage 2 changed, and was not rerun. A 950 MHz chain run took 533 s of CPU at tt, 1.59 ms a step. The clean-clone `.ci/run` of 0ece9fb took 37.5 minutes (2251 s) on 8 cores and ended with SIGNOFF PASS on every configuration. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
 
-Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). On commit b3ca30a every row met there except lna_gm_rs at the two hot crossings with res high (1.405 at ss_hot, 1.403 at ff_passives_high, against 1.5), where S11 still meets with 3.5 and 2.0 dB to spare; `signoff/pending` lists the case and `doc/design_notes.rst` gives its cause. That page ran before the vdda-side input diode was redrawn as the drain junctions of a PMOS held off (commit a92496a); signoff sim of s11 on that tree gives -11.87 dB at ff_passives_high, and the page was not rerun.
+Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). On commit cdc6c66 every row met there except lna_gm_rs at the two hot crossings with res high (1.406 at ss_hot, 1.325 at ff_passives_high, against 1.5), where S11 still meets with 3.3 and 1.3 dB to spare. `signoff/pending` lists the case and `doc/design_notes.rst` gives its cause. The LNA's own configuration runs its bias loop bench at those crossings too, in CI.
 
 Rows still open, with their figures, are listed in `signoff/pending`, which CI prints, and in the datasheet.
 
@@ -145,7 +145,7 @@ Benches are `bench/NAME.sp`, except the command benches (trim, model, model_law 
 
 | Block | Files | Benches | Rows |
 |---|---|---|---|
-| lna | `ip/lna.spice`, `layout/lna.py` | lna_ac, s11, lna_stability, startup, lna_block (`signoff/lna.toml`) | lna_gain_403, lna_gain_950, lna_gm_rs, lna_current, s11, lna_stability, lna_startup, lna_block_gain_950 |
+| lna | `ip/lna.spice`, `layout/lna.py` | lna_ac, s11, lna_stability, startup, lna_block and lna_loop (`signoff/lna.toml`) | lna_gain_403, lna_gain_950, lna_gm_rs, lna_current, s11, lna_stability, lna_startup, lna_block_gain_950, lna_loop_start, lna_loop_ring, lna_loop_live |
 | detector | `ip/detector.spice`, `layout/detector.py`, `pocwake/trim.py`, `bench/trim_code.inc` | trim, detector_tone, detector_block (`signoff/detector.toml`) | trim_code_committed, detector_tone, detector_block_tone |
 | gain1, gain2 | `ip/gain1.spice`, `ip/gain2.spice` | gain_stability | gain1_stability, gain2_stability |
 | slicer | `ip/slicer.spice` | noise, supply, message_end, message_end_46 | slicer_noise, supply_ripple_out2, message_end_low, message_end_edges, message_end_46_low, message_end_46_edges |
