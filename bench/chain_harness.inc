@@ -13,7 +13,11 @@ vripd supd ripd pulse({-ripple/2} {ripple/2} {t_ripple} 1n 1n {0.5/fm - 1n} {1/f
 rsupd ripd vccd 1
 
 * RF from 50 ohm through the off-chip DC block and the pad, in up to two bursts
-brf emf 0 v = {emf}*(1 + {depth}*sin(2*pi*{fm}*(time - {t_rf})))*sin(2*pi*{fc}*(time - {t_rf}))*(u(time - {t_rf})*u({t_rf_end} - time) + u(time - {t_rf2})*u({t_rf2_end} - time))
+* The bursts are gated by pulse sources, whose edges are breakpoints. With a gate inside the B source the solver
+* could step 20 ns at a time straight over a burst that starts after a long silence, and never see the carrier.
+vburst1 burst1 0 pulse(0 1 {t_rf} 1e-11 1e-11 {max(t_rf_end - t_rf - 1e-11, 1e-12)} 10)
+vburst2 burst2 0 pulse(0 1 {t_rf2} 1e-11 1e-11 {max(t_rf2_end - t_rf2 - 1e-11, 1e-12)} 10)
+brf emf 0 v = {emf}*(1 + {depth}*sin(2*pi*{fm}*(time - {t_rf})))*sin(2*pi*{fc}*(time - {t_rf}))*(v(burst1) + v(burst2))
 rrf emf rf_a 50
 cblock rf_a rf_in 100p
 cpad rf_in 0 300f

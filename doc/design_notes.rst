@@ -521,6 +521,18 @@ kick decays below a nanovolt. The kick device had been adding current to the loo
 current there fell from 1.440 to 1.337 mA and gm1 Rs from 1.403 to 1.325 (``make crossings`` on commits b3ca30a and
 cdc6c66), while lna_startup there improved from 1.14 to 0.43 us. The next section lists that crossing.
 
+Bursts after a silence
+----------------------
+
+The clean-clone CI run of commit d510213 failed message_end_46 at ff: the flag did not rise and fall during the
+second message of the first run, which starts at 35.4 us after 25 us of silence. out2 stayed within 1.3 mV of
+vcm_q, and the raw file held 20 ns steps all through that burst. The burst was gated by unit steps inside the RF
+B source, which give the solver no breakpoint, so with the 20 ns step limit of the silence it stepped over the
+carrier's start and sampled a 403 MHz carrier too coarsely to see it. The same bench had passed on 0ece9fb by the
+chance of its step sizes. The harness now gates each burst with a pulse source, whose edges are breakpoints, and
+the bench gives 1.21, 1.06 and 0.88 us at ff with no late edge (signoff sim, bench message_end_46, working tree
+after d510213).
+
 LNA bias at the hot crossings with res high
 -------------------------------------------
 
