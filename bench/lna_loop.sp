@@ -62,17 +62,19 @@ meas tran ramp_start avg v(xramp.xdut.start) from=30u to=40u
 meas tran ramp_supply avg i(vsup_ramp) from=30u to=40u
 meas tran step_start avg v(xstep.xdut.start) from=30u to=40u
 meas tran step_supply avg i(vsup_step) from=30u to=40u
-let start_v = op_start
+
+* Highest start node and least current of the three cases
+let starts = vector(3)
+let starts[0] = op_start
+let starts[1] = ramp_start
+let starts[2] = step_start
+let start_v = vecmax(starts)
 print start_v
-let lna_ma = -1000 * op_supply
-print lna_ma
-let start_v = ramp_start
-print start_v
-let lna_ma = -1000 * ramp_supply
-print lna_ma
-let start_v = step_start
-print start_v
-let lna_ma = -1000 * step_supply
+let supplies = vector(3)
+let supplies[0] = op_supply
+let supplies[1] = ramp_supply
+let supplies[2] = step_supply
+let lna_ma = -1000 * vecmax(supplies)
 print lna_ma
 .endc
 .end
