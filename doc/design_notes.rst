@@ -514,12 +514,14 @@ W 8, two L 16              7.2    8.6 mV                      0.649 us
 W 16, two L 8              7.1    8.8 mV                      0.555 us
 =========================  =====  ==========================  =================
 
-Weaker pull-ups charge the start node more slowly, which cost the third size 37 percent of start time. The fourth,
-which gives the sense the W/L of bias_n1 and keeps the pull-ups, was taken. On the merged extraction (signoff sim, bench
-lna_loop, commit cdc6c66) start sits at 1.6 to 8.8 mV at every corner and crossing of ``signoff/lna.toml``, and the
-kick decays below a nanovolt. The kick device had been adding current to the loop at ff_passives_high, so the LNA's
+Weaker pull-ups charge the start node more slowly, which cost the L 16 pull-ups 37 percent of start time. The last
+line, which gives the sense the W/L of bias_n1 and keeps the pull-ups, was taken. On Magic's extraction (signoff run
+of ``signoff/lna.toml`` on a clean clone of 1bee3d9) start sits at 1.6 to 8.8 mV at every corner and crossing of that
+configuration, and header_gate moves less than 10 pV peak-to-peak 25 us after the kick. The kick device had been adding current to the loop at ff_passives_high, so the LNA's
 current there fell from 1.440 to 1.337 mA and gm1 Rs from 1.403 to 1.325 (``make crossings`` on commits b3ca30a and
-cdc6c66), while lna_startup there improved from 1.14 to 0.43 us. The next section lists that crossing.
+cdc6c66), while lna_startup there improved from 1.14 to 0.43 us. At ss, where the stronger sense releases the kick
+earlier, lna_startup rose from 0.76 to 0.81 us (clean-clone CI runs of 0ece9fb and 12a5dfc). The next section
+lists the hot crossings.
 
 Bursts after a silence
 ----------------------
@@ -539,7 +541,7 @@ LNA bias at the hot crossings with res high
 ``make crossings`` on commit cdc6c66 (``doc/crossings.md``) finds lna_gm_rs missed at the two hot crossings with res
 and cap high: gm1 Rs is 1.406 at ss_hot (1.377 mA) and 1.325 at ff_passives_high (1.337 mA), against at least 1.5.
 S11 there is -13.29 and -11.30 dB, and the other benches of the page meet their rows. The currents at the corners
-and crossings (lna_ac, extracted core; ss and ff from the clean-clone CI run of 0ece9fb, the crossings from that page)
+and crossings (lna_ac, extracted core; ss and ff from the clean-clone CI run of 12a5dfc, the crossings from that page)
 are:
 
 ==================  ======  =====

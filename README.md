@@ -52,7 +52,7 @@ The LNA, the detector pair and the bias block are drawn (`layout/`), checked and
 
 | Drawn block | Area (um2) | Wiring (fF) | Own row, worst corner | Planted layout fault | Picture |
 |---|---|---|---|---|---|
-| lna | 83,596 | 4,280 | gain at 950 MHz alone, 25.06 dB (ff) against 16 | stage-1 PMOS gate left open, caught by LVS | `doc/layout_lna.png` |
+| lna | 83,988 | 4,289 | gain at 950 MHz alone, 23.69 dB (ff_passives_high) against 16; bias loop start node 8.8 mV (ff_passives_high) against 0.1 V | stage-1 PMOS gate left open, caught by LVS | `doc/layout_lna.png` |
 | detector | 22,720 | 494 | least tone over the codes, 2.05 mV (ff) against 1.2 | replica diode's gate contact left out, caught by LVS | `doc/layout_detector.png` |
 | bias | 39,399 | 1,165 | least line current, 3.53 uA (ss) against 3.3 | none of its own; `bias_startup_polarity` patches schematic and layout | `doc/layout_bias.png` |
 
@@ -66,7 +66,7 @@ The model and model_law command benches fit every parameter from block decks at 
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/pocwake.toml` that `.ci/run` made on a clean clone of commit 0ece9fb, at tt (1.8 V, 27 C), ss (1.62 V, -20 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The netlist column says where each figure came from. "Extracted core" means the extracted LNA, detector and bias with the schematic gain stages and slicer. The full table, row by row, is `doc/results.md`, where signoff labels every analog row "on the schematic" because some blocks in each bench are still schematics.
+The figures below come from the whole `signoff run signoff/pocwake.toml` that `.ci/run` made on a clean clone of commit 12a5dfc, at tt (1.8 V, 27 C), ss (1.62 V, -20 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). The netlist column says where each figure came from. "Extracted core" means the extracted LNA, detector and bias with the schematic gain stages and slicer. The full table, row by row, is `doc/results.md`, where signoff labels every analog row "on the schematic" because some blocks in each bench are still schematics.
 
 | Row | Limit | Result, worst corner | Netlist |
 |---|---|---|---|
@@ -79,26 +79,26 @@ The figures below come from the whole `signoff run signoff/pocwake.toml` that `.
 | Power-down current, ff, 1.98 V, 85 C | at most 1 uA | 0.051 uA | extracted core |
 | LNA stability, least mu from 1 MHz to 20 GHz, bond wires, port 2 through 1 uF | at least 1 | 1.0245 (ss) | extracted LNA |
 | Phase margin of gain1 and gain2 | at least 60 deg | 107.2 (ff) and 108.5 deg (tt) | schematic gain stages, extracted bias |
-| Bias and LNA start-up | at most 3 and 2 us | 2.44 and 0.76 us (ss) | extracted core |
+| Bias and LNA start-up | at most 3 and 2 us | 2.44 and 0.81 us (ss) | extracted core |
 | LNA gain from the rf_in pin at 403 and 950 MHz (own rows) | at least 16 dB | 28.6 dB and 25.7 dB (ff) | extracted LNA and detector |
-| gm1 Rs of the LNA's first stage (own row), and in 30 mismatch samples at ss and ff | at least 1.5 | 1.728 (ff), samples 1.677 (ff) | extracted LNA |
-| LNA current (own row), and in 30 mismatch samples at ff | at most 2 mA | 1.840 mA (ff), samples 1.912 mA | extracted LNA and bias |
+| gm1 Rs of the LNA's first stage (own row), and in 30 mismatch samples at ss and ff | at least 1.5 | 1.728 (ff), samples 1.674 (ff) | extracted LNA |
+| LNA current (own row), and in 30 mismatch samples at ff | at most 2 mA | 1.840 mA (ff), samples 1.914 mA | extracted LNA and bias |
 | Carrier onset to first correct flag edge (own row) | at most 20 us | 2.45 us (ss) | extracted core |
-| out2 excursion under supply ripple, armed and low (own row) | at most 8 mV | 4.97 mV (ss) | extracted core |
+| out2 excursion under supply ripple, armed and low (own row) | at most 8 mV | 4.98 mV (ss) | extracted core |
 | Flag low after a -40 dBm message, three envelope phases (own rows) | within 5 us, then no edge for 20 us | 2.74 us (ss), 0 edges | extracted core |
 | Flag low after a -46 dBm message, three envelope phases (own rows) | within 5 us, then no edge for 20 us | 1.91 us (ss), 0 edges | extracted core |
 | Slicer noise, estimate from .noise, worst trim code (own row) | at most 3 mV rms | 2.47 mV (ff, code 0) | extracted core |
 | Detector tone at -40 dBm, 403 MHz, committed code (own row) | at least 6.5 mV | 13.8 mV (ff) | extracted core |
 | Committed trim code against the trim bench's choice at tt (own row) | 0 codes | 0 | extracted core |
-| Detector model against transistors, 700 kHz tone, -50 to -30 dBm at 403 MHz | at most 1.5 dB at tt | 1.36 dB | Verilog-A model against the extracted core |
-| gain1's fitted mid-band gain (own row, guards the planted fault) | 14.5 to 18.5 dB | 16.30 to 16.52 dB | fitted from the schematic gain stages |
+| Detector model against transistors, 700 kHz tone, -50 to -30 dBm at 403 MHz | at most 1.5 dB at tt | 1.37 dB | Verilog-A model against the extracted core |
+| gain1's fitted mid-band gain (own row, guards the planted fault) | 14.5 to 18.5 dB | 16.30 to 16.51 dB | fitted from the schematic gain stages |
 | Square-law range on the model (stretch) | at least 35 dB | 24 dB at tt, missed | Verilog-A model |
 | Sequencer leakage at fast_hot, ff 1.95 V 100 C (stretch, no limit) | none | 871 nW | routed sequencer |
 | Sequencer bench, reset test | 0 failures, 0 unknown outputs | 0 of 7744 checks, 0 of 56 outputs | RTL |
 | Sequencer slack at slow and fast corners, 5% derate | at least 0 | 19.0 ns setup, 0.10 ns hold, 0 route violations | routed sequencer |
-| Sensitivity at -46 dBm, 915 MHz (stretch) | 0 edge errors | 0 at tt, ss and ff (smaller lobe of out2 106.7 mV at ff) | extracted core |
+| Sensitivity at -46 dBm, 915 MHz (stretch) | 0 edge errors | 0 at tt, ss and ff (smaller lobe of out2 110.2 mV at ff) | extracted core |
 
-The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt, and the trim bench of 0ece9fb still picks it. Conversion against code at tt, ss and ff, from an earlier harness, is in `doc/conversion.md`. In the run of 0ece9fb lna_out carried 117.4 mV of carrier at 403 MHz and 73.2 mV at 950 MHz at tt, and the smaller lobe at out2 was 531 and 474 mV (wake benches). At -46 dBm and 915 MHz lna_out carried 27.6, 43.7 and 37.5 mV at ff, ss and tt, and the smaller lobe at out2 was 106.7, 293.9 and 222.3 mV, against a rising threshold near 83 mV above vcm_q at ff (slicer_rise_mv 83.26, model fit from the schematic slicer, a model_law run at ff with signoff sim on the tree that became 0ece9fb), so sensitivity_46 is met at every corner. `make sensitivity` (`doc/sensitivity.md`) last ran on commit 6f9227f, before the LNA's stage 2 changed, and was not rerun. A 950 MHz chain run took 533 s of CPU at tt, 1.59 ms a step. The clean-clone `.ci/run` of 0ece9fb took 37.5 minutes (2251 s) on 8 cores and ended with SIGNOFF PASS on every configuration. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
+The committed detector trim code is 2 (3.125 uA a side), the code of largest conversion at the weaker carrier that the trim bench found at tt, and the trim bench of 12a5dfc still picks it. Conversion against code at tt, ss and ff, from an earlier harness, is in `doc/conversion.md`. In the run of 12a5dfc lna_out carried 117.3 mV of carrier at 403 MHz and 73.2 mV at 950 MHz at tt, and the smaller lobe at out2 was 531 and 474 mV (wake benches). At -46 dBm and 915 MHz lna_out carried 27.6, 43.7 and 37.5 mV at ff, ss and tt, and the smaller lobe at out2 was 110.2, 297.0 and 221.8 mV, against a rising threshold near 83 mV above vcm_q at ff (slicer_rise_mv 83.26, model fit from the schematic slicer, a model_law run at ff with signoff sim on the tree that became 0ece9fb), so sensitivity_46 is met at every corner. `make sensitivity` (`doc/sensitivity.md`) last ran on commit 6f9227f, before the LNA's stage 2 changed, and was not rerun. A 950 MHz chain run took 517 s of CPU at tt, 1.54 ms a step. The clean-clone `.ci/run` of 12a5dfc took 41.0 minutes (2460 s) on 8 cores and ended with SIGNOFF PASS on every configuration. The datasheet (`doc/datasheet.md`) gives every figure of that run at tt, ss and ff.
 
 Each block's shortest bench and one chain run at the crossings of the ranges (ss at 85 C, ff at 1.62 V, and the passives against the transistors) are recorded, failures included, in `doc/crossings.md` (`make crossings`, outside CI). On commit cdc6c66 every row met there except lna_gm_rs at the two hot crossings with res high (1.406 at ss_hot, 1.325 at ff_passives_high, against 1.5), where S11 still meets with 3.3 and 1.3 dB to spare. `signoff/pending` lists the case and `doc/design_notes.rst` gives its cause. The LNA's own configuration runs its bias loop bench at those crossings too, in CI.
 
